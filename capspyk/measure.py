@@ -20,7 +20,7 @@ CODE0_SHARE = 0.05
 CODE0_MIN_CYCLES = 2
 REFERENCE_SUPPLY = 0.350
 SUPPLY_FILE = re.compile(r"wave_v(\d+(?:\.\d+)?)\.txt")
-ASSIGNMENT = re.compile(r"\s*(\w+)\s*=\s*(\S+)\s*")
+ASSIGNMENT = re.compile(r"\s*([\w.]+)\s*=\s*(\S+)\s*")
 
 
 class MeasureError(Exception):
@@ -88,10 +88,10 @@ def read_wave(path):
         raise MeasureError(f"{path}: empty file")
     names = lines[0][1]
     rows = lines[1:]
-    if names[0] != "time":
-        raise MeasureError(f"{path}: header must begin with 'time', found '{names[0]}'")
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column name in the header")
+    if "time" not in names:
+        raise MeasureError(f"{path}: no column 'time' in the header '{' '.join(names)}'")
     if not rows:
         raise MeasureError(f"{path}: header but no data")
 
@@ -109,7 +109,7 @@ def read_wave(path):
     if not finite.all():
         row, column = np.argwhere(~finite)[0]
         raise MeasureError(f"{path}:{rows[row][0]}: {names[column]} is {rows[row][1][column]}")
-    if np.any(np.diff(values[:, 0]) < 0):
+    if np.any(np.diff(values[:, names.index("time")]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return Wave(str(path), {name: values[:, index] for index, name in enumerate(names)})
 
@@ -141,12 +141,12 @@ def read_assignments(path):
     return entries
 
 
-def read_window(directory):
+def read_window(directory, key="t0"):
     path = Path(directory) / "window.txt"
     entries = read_assignments(path)
-    if "t0" not in entries:
-        raise MeasureError(f"{path}: no line 't0 = seconds'")
-    return entries["t0"]
+    if key not in entries:
+        raise MeasureError(f"{path}: no line '{key} = seconds'")
+    return entries[key]
 
 
 def load_run(path, t0):
@@ -161,16 +161,25 @@ def load_run(path, t0):
 # settle check
 
 def check_settled(wave):
-    iref = wave["iref"]
-    final = iref[-1]
+    # membrane edges couple into the pin through the mirror gates, so a spiking run is judged on
+    # the mean pin current of each membrane cycle and an idle run on its samples
+    time, iref = wave.time, wave["iref"]
+    cycles = cycle_times(wave)
+    if len(cycles) >= 3:
+        starts, stops = cycles[:-1], cycles[1:]
+        levels = np.array([integrate(time, iref, start, stop) / (stop - start)
+                           for start, stop in zip(starts, stops)])
+    else:
+        starts, levels = time, iref
+    final = levels[-1]
     if final <= 0:
         raise MeasureError(f"{wave.source}: iref ends at {final:.4g} A, but it must be a positive current into the pin")
-    deviation = np.abs(iref / final - 1)
+    deviation = np.abs(levels / final - 1)
     worst = int(np.argmax(deviation))
     if deviation[worst] > SETTLE_TOLERANCE:
         raise MeasureError(
             f"{wave.source}: iref not settled in the window, worst deviation {deviation[worst] * 100:.3g} % "
-            f"at {wave.time[worst] * 1e6:.4g} us from its final {final * 1e9:.4g} nA (limit 1 %)")
+            f"at {starts[worst] * 1e6:.4g} us from its final {final * 1e9:.4g} nA (limit 1 %)")
 
 
 # crossings
@@ -281,9 +290,10 @@ def low_level(wave):
     highest = None
     for start, stop in zip(starts, stops):
         margin = LOW_MARGIN * (stop - start)
-        inside = ratio[(time >= start + margin) & (time <= stop - margin)]
-        if inside.size:
-            highest = inside.max() if highest is None else max(highest, inside.max())
+        first, last = start + margin, stop - margin
+        # the trimmed ends are interpolated, because a quiet stretch can hold no sample at all
+        inside = np.concatenate((ratio[(time >= first) & (time <= last)], np.interp([first, last], time, ratio)))
+        highest = inside.max() if highest is None else max(highest, inside.max())
     return highest
 
 
@@ -297,7 +307,10 @@ def check_spikes(wave, cycles):
         return SpikeCheck(full.size + partial.size, 0, tops, low_level(wave))
     full_count = per_cycle(cycles, full)
     partial_count = per_cycle(cycles, partial)
-    errors = int(np.sum(np.abs(full_count - 1) + partial_count))
+
+    # a partial pulse in place of the full one is one error, not a missing and a partial pulse
+    missing = (full_count == 0) & (partial_count == 0)
+    errors = int(np.sum(np.maximum(full_count - 1, 0) + partial_count + missing))
     good = int(np.sum((full_count == 1) & (partial_count == 0)))
     return SpikeCheck(errors, good, tops, low_level(wave))
 
@@ -393,19 +406,22 @@ def code0_rate(wave, cycles, rate1):
 
 
 def measure_function(directory):
+    # the row counts good cycles in a fixed window, so a slow neuron reads low rather than failing
     wave = load_run(directory / "wave.txt", read_window(directory))
     cycles = cycle_times(wave)
-    spans = intervals(wave, cycles)
     spikes = check_spikes(wave, cycles)
-    return {"good_spikes": spikes.good, "rate_khz": rate(cycles) / 1e3, "irregularity_pct": irregularity(spans)}
+    figures = {"good_spikes": spikes.good, "cycles": max(len(cycles) - 1, 0)}
+    if len(cycles) > MIN_INTERVALS:
+        spans = intervals(wave, cycles)
+        figures.update({"rate_khz": rate(cycles) / 1e3, "irregularity_pct": irregularity(spans)})
+    return figures
 
 
 def measure_codes(directory):
-    t0 = read_window(directory)
     rates, irregular, tops, lows = {}, [], [], []
     errors = 0
     for code in range(16):
-        wave = load_run(directory / f"wave_c{code}.txt", t0)
+        wave = load_run(directory / f"wave_c{code}.txt", read_window(directory, f"t0_c{code}"))
         cycles = cycle_times(wave)
         spikes = check_spikes(wave, cycles)
         errors += spikes.errors
@@ -467,7 +483,6 @@ def measure_mismatch(directory):
 
 
 def measure_supply(directory):
-    t0 = read_window(directory)
     points = {}
     for path in sorted(directory.glob("wave_v*.txt")):
         match = SUPPLY_FILE.fullmatch(path.name)
@@ -476,7 +491,7 @@ def measure_supply(directory):
         supply = float(match[1])
         if supply in points:
             raise MeasureError(f"{path}: supply {match[1]} V appears twice")
-        wave = load_run(path, t0)
+        wave = load_run(path, read_window(directory, f"t0_v{match[1]}"))
         cycles = cycle_times(wave)
         intervals(wave, cycles)
         points[supply] = (match[1], rate(cycles))

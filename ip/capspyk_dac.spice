@@ -1,53 +1,57 @@
 .subckt capspyk_dac iref w0 w1 w2 w3 mem vddn vss
 
-.param wunit=1.5u lunit=3u wswitch=0.15u lswitch=0.13u
-.param aunit={wunit*0.34u} punit={2*(wunit+0.34u)}
-.param aswitch={wswitch*0.34u} pswitch={2*(wswitch+0.34u)}
-
 * reference diode
-xref0 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref1 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref2 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref3 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref4 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref5 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref6 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref7 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref8 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xref9 iref iref vddn vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
+xref0 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u  $ unit, w/l holds iref above 50 mv at slow
+xref1 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref2 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref3 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref4 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref5 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref6 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref7 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref8 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xref9 iref iref vddn vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
 
 * bit 0 units
-xu0a mem iref source0 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
+xu0a mem iref source0 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u  $ narrow, since leakage into mem scales with w, and long for matching
 
 * bit 1 units
-xu1a mem iref source1 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu1b mem iref source1 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
+xu1a mem iref source1 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu1b mem iref source1 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
 
 * bit 2 units
-xu2a mem iref source2 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu2b mem iref source2 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu2c mem iref source2 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu2d mem iref source2 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
+xu2a mem iref source2 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu2b mem iref source2 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu2c mem iref source2 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu2d mem iref source2 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
 
 * bit 3 units
-xu3a mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3b mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3c mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3d mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3e mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3f mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3g mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
-xu3h mem iref source3 vddn sg13_lv_pmos w={wunit} l={lunit} ng=1 ad={aunit} as={aunit} pd={punit} ps={punit}
+xu3a mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3b mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3c mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3d mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3e mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3f mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3g mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
+xu3h mem iref source3 vddn sg13_lv_pmos w=0.53u l=2.45u ng=1 ad=0.1802p as=0.1802p pd=1.74u ps=1.74u
 
 * switches
-xsw0a vddn w0 mid0 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw0b mid0 w0 source0 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw1a vddn w1 mid1 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw1b mid1 w1 source1 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw2a vddn w2 mid2 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw2b mid2 w2 source2 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw3a vddn w3 mid3 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
-xsw3b mid3 w3 source3 vss sg13_lv_nmos w={wswitch} l={lswitch} ng=1 ad={aswitch} as={aswitch} pd={pswitch} ps={pswitch}
+xsw0a vddn w0 mid0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, driven far into inversion
+xsw0b mid0 w0 source0 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsw1a vddn w1 mid1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsw1b mid1 w1 source1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsw2a vddn w2 mid2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsw2b mid2 w2 source2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsw3a vddn w3 mid3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xsw3b mid3 w3 source3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* source bleeders
+* an open bit leaves its unit sources floating. a minimum nmos held off drains their junction and
+* gate current to vss, which at fast would otherwise reach mem through the unit channels.
+xbl0 source0 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, strong only when hot and fast
+xbl1 source1 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbl2 source2 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbl3 source3 vss vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * wire loads
 cwdac_iref iref vss {cw_dac_iref}

@@ -1,0 +1,32 @@
+capspyk active bench
+
+.include fixture.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam code = 15
+reset
+tran 10n 40u 0 5n
+let vh = 0.5*v(vddn)[length(v(vddn))-1]
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(xdut.out)=$&vh rise=3
+meas tran t_last when v(xdut.out)=$&vh rise=10
+if t_first < 0 or t_last < 0
+  echo "error: code 15 gave fewer than 10 membrane cycles in 40 us"
+  quit 1
+end
+let period = (t_last - t_first)/7
+let t0 = t_first - 0.5*period
+let out = v(xdut.out)
+let mem = v(xdut.mem)
+let spike = v(spike)
+let vddn = v(vddn)
+let vddl = v(vddl)
+let ivddn = -i(vneuron)
+let ivddl = -i(vlogic)
+let iref = i(viref)
+wrdata wave.txt out mem spike vddn vddl ivddn ivddl iref
+echo "t0 = $&t0" > window.txt
+.endc

@@ -1,0 +1,78 @@
+capspyk codes bench
+
+.include fixture.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+echo "" > window.txt
+
+* code 15 first, because its period and high time size every other window
+alterparam code = 15
+reset
+tran 10n 40u 0 5n
+let vh = 0.5*v(vddn)[length(v(vddn))-1]
+let t_first = -1
+let t_last = -1
+let t_fall = -1
+meas tran t_first when v(xdut.out)=$&vh rise=3
+meas tran t_last when v(xdut.out)=$&vh rise=10
+meas tran t_fall when v(xdut.out)=$&vh fall=3
+if t_first < 0 or t_last < 0 or t_fall < t_first
+  echo "error: code 15 gave fewer than 10 membrane cycles in 40 us"
+  quit 1
+end
+let period = (t_last - t_first)/7
+let high = t_fall - t_first
+let t0 = t_first - 0.5*period
+set period15 = "$&period"
+set high15 = "$&high"
+let out = v(xdut.out)
+let mem = v(xdut.mem)
+let spike = v(spike)
+let vddn = v(vddn)
+let vddl = v(vddl)
+let ivddn = -i(vneuron)
+let ivddl = -i(vlogic)
+let iref = i(viref)
+wrdata wave_c15.txt out mem spike vddn vddl ivddn ivddl iref
+echo "t0_c15 = $&t0" >> window.txt
+
+* codes 14 to 1: two cycles to settle, then eight intervals with a fifth to spare
+foreach code 14 13 12 11 10 9 8 7 6 5 4 3 2 1
+  alterparam code = $code
+  reset
+  let estimate = $high15 + ($period15 - $high15)*15/$code
+  let t0 = 0.2u + 2*estimate
+  let tstop = t0 + 1.2*8*estimate
+  set start = "$&t0"
+  set estimate1 = "$&estimate"
+  tran 10n $&tstop 0 5n
+  let out = v(xdut.out)
+  let mem = v(xdut.mem)
+  let spike = v(spike)
+  let vddn = v(vddn)
+  let vddl = v(vddl)
+  let ivddn = -i(vneuron)
+  let ivddl = -i(vlogic)
+  let iref = i(viref)
+  wrdata wave_c{$code}.txt out mem spike vddn vddl ivddn ivddl iref
+  echo "t0_c{$code} = $start" >> window.txt
+end
+
+* code 0 must show 5 % of the code-1 rate, so its window holds 45 code-1 intervals
+alterparam code = 0
+reset
+let tstop = 2u + 45*$estimate1
+tran 100n $&tstop
+let out = v(xdut.out)
+let mem = v(xdut.mem)
+let spike = v(spike)
+let vddn = v(vddn)
+let vddl = v(vddl)
+let ivddn = -i(vneuron)
+let ivddl = -i(vlogic)
+let iref = i(viref)
+wrdata wave_c0.txt out mem spike vddn vddl ivddn ivddl iref
+echo "t0_c0 = 2e-6" >> window.txt
+.endc

@@ -1,0 +1,48 @@
+* whole-ip fixture shared by the benches
+
+.include ../ip/capspyk.spice
+
+* the idle operating point fails to converge without shunts; 1e14 ohm draws at most 4 fA a node
+.option rshunt=1e14
+
+.param code=0 start={code} vneuron={vdd} ramp=0 tramp=1u
+.param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param start0={start-2*floor(start/2)} start1={floor(start/2)-2*floor(start/4)}
+.param start2={floor(start/4)-2*floor(start/8)} start3={floor(start/8)-2*floor(start/16)}
+
+* supplies through 1 ohm
+vneuron neuron_source 0 pwl(0 {vneuron*(1-ramp)} {tramp} {vneuron})
+rneuron neuron_source vddn 1
+vlogic logic_source 0 pwl(0 {vddl*(1-ramp)} {tramp} {vddl})
+rlogic logic_source vddl 1
+
+* reference sink with its source impedance
+viref iref iref_sink 0
+isink iref_sink 0 pwl(0 {1n*(1-ramp)} {tramp} 1n)
+rsink iref_sink 0 5g
+csink iref_sink 0 1p
+
+* weight drivers on their own logic supply, from the start code to the code at 100 ns
+vweight weight_supply 0 {vddl}
+vbit0 bit0_source 0 pwl(0 {vddl*(1-start0)} 100n {vddl*(1-start0)} 102n {vddl*(1-bit0)})
+vbit1 bit1_source 0 pwl(0 {vddl*(1-start1)} 100n {vddl*(1-start1)} 102n {vddl*(1-bit1)})
+vbit2 bit2_source 0 pwl(0 {vddl*(1-start2)} 100n {vddl*(1-start2)} 102n {vddl*(1-bit2)})
+vbit3 bit3_source 0 pwl(0 {vddl*(1-start3)} 100n {vddl*(1-start3)} 102n {vddl*(1-bit3)})
+rbit0 bit0_source bit0_in 1k
+rbit1 bit1_source bit1_in 1k
+rbit2 bit2_source bit2_in 1k
+rbit3 bit3_source bit3_in 1k
+xweight0 w0 bit0_in weight_supply 0 sg13g2_inv_1
+xweight1 w1 bit1_in weight_supply 0 sg13g2_inv_1
+xweight2 w2 bit2_in weight_supply 0 sg13g2_inv_1
+xweight3 w3 bit3_in weight_supply 0 sg13g2_inv_1
+
+xdut iref w0 w1 w2 w3 spike vddn vddl 0 capspyk
+
+* accelerator load: buffer on vddl, counted with the ip
+cspike spike 0 2f
+xload load_out spike vddl 0 sg13g2_buf_1
+vreceiver receiver_supply 0 {vddl}
+xreceiver receiver_out load_out receiver_supply 0 sg13g2_inv_1
+cload load_out 0 5f

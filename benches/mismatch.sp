@@ -1,0 +1,39 @@
+capspyk mismatch bench
+
+.include fixture.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+alterparam code = 8
+reset
+
+* a short run finds the period, and a longer one follows only if eight intervals need it
+tran 10n 30u 0 5n
+let vh = 0.5*v(vddn)[length(v(vddn))-1]
+let t_first = -1
+let t_next = -1
+meas tran t_first when v(xdut.out)=$&vh rise=2
+meas tran t_next when v(xdut.out)=$&vh rise=4
+if t_first < 0 or t_next < 0
+  echo "error: code 8 gave fewer than 4 membrane cycles in 30 us"
+  quit 1
+end
+let period = (t_next - t_first)/2
+let t0 = t_first - 0.5*period
+let tstop = t0 + 1.2*8*period
+set start = "$&t0"
+if tstop > 30u
+  tran 10n $&tstop 0 5n
+end
+let out = v(xdut.out)
+let mem = v(xdut.mem)
+let spike = v(spike)
+let vddn = v(vddn)
+let vddl = v(vddl)
+let ivddn = -i(vneuron)
+let ivddl = -i(vlogic)
+let iref = i(viref)
+wrdata wave.txt out mem spike vddn vddl ivddn ivddl iref
+echo "t0 = $start" > window.txt
+.endc

@@ -1,0 +1,144 @@
+Error budget
+============
+
+The rate of the neuron is close to I_DAC / (Cf x vddn), so the error of the code 8 rate splits into
+the error of the DAC current, the spread of the threshold inverter, the leakage at the membrane and
+the supply. The budget takes its device currents from the one-transistor sweep of the devices
+testbench at tt, slow and fast, and the DAC current and code 0 leakage from the DAC testbench at
+slow and fast. It was run with::
+
+   python3 -m capspyk.budget
+
+which simulates each testbench through ``signoff sim`` into ``build/budget`` and prints the tables
+below. ``--reuse`` reads the runs already there. A missing figure or a failed simulation stops the
+budget with an error.
+
+Contributors
+------------
+
+Mismatch of the DAC is the Pelgrom spread of one pMOS unit (2.2 mV um over the square root of W L)
+times gm/Id of the unit at its own bias, averaged over the 8 output units of code 8 and the 10
+units of the reference diode. gm/Id is the local slope of the swept pMOS current at the Vsg that
+carries one tenth of iref, so the slope factor n is the kit's and not an assumed 1.3. The stacked
+source switches are gated at vddl and their drop is neglected.
+
+The trip point of inverter 1 moves by the slope-weighted mean of its nMOS and pMOS threshold
+shifts. The table states that spread over the membrane swing of 0.8 x vddn. Note that this is a
+bound, because the charge and the reset of the membrane end at the same inverter, so a common shift
+of both switching points cancels to first order.
+
+Hot leakage is taken at fast. The reset path leaks out of mem through three minimum nMOS in series,
+and the DAC at code 0 leaks into mem. The two flow in opposite directions, and their sum is used as
+the bound. The 3 sigma figure scales the stack current by exp(3 sigma(ln I)), with sigma(ln I) the
+subthreshold slope times the Vt spread of one device over the square root of 3.
+
+The supply line assumes a DAC current that does not depend on vddn, so the rate follows 1 / vddn
+from 0.30 to 0.40 V at 27 C.
+
+The sigma limit of 15 % (stretch 8 %) and the supply limit of 30 % are the specification's. The
+budget column holds the design targets of the Capspyk architecture (section Budgets).
+
+Printed tables
+--------------
+
+The tables below were printed at the tt, slow and fast corners with the block sizes listed at the
+end. The devices and DAC testbenches ran at those corners only, and the crossings were not run.
+
+::
+
+   Rate error at code 8
+
+   contributor            error    kind     corner  budget  specification
+   ---------------------  -------  -------  ------  ------  ------------------
+   DAC mismatch           3.01 %   1 sigma  tt      5 %
+   trip-point spread      3.27 %   1 sigma  tt      3 %
+   mismatch total         4.45 %   1 sigma  tt              15 % (stretch 8 %)
+   hot leakage            5.43 %   nominal  fast    10 %
+                          13.61 %  3 sigma  fast    10 %
+   supply 0.30 to 0.40 V  16.67 %  worst    tt      15 %    30 %
+
+   DAC mismatch: sigma(Vt) 2.01 mV a unit, gm/Id 31.6 /V (n 1.22) at Vsg 172 mV,
+     8 output units against 10 diode units.
+   Trip point: sigma 9.2 mV over a 280 mV membrane swing (0.8 x vddn).
+   Hot leakage: reset path 43.4 pA (126 pA at 3 sigma) plus DAC code 0 11.7 pA,
+     against code 8 1014 pA (DAC bench).
+   Supply: rate against 1 / vddn, +16.7 % at 0.30 V, -12.5 % at 0.40 V.
+
+   Device windows
+
+   window             corner  condition              value    budget
+   -----------------  ------  ---------------------  -------  -------------
+   reset nMOS on      slow    Vgs 0.30 V, Vds 0.2 V  32.5 nA  >= 20 nA
+   reset path off     fast    stack, Vds 0.2 V       43.4 pA
+                      fast    stack, 3 sigma         126 pA   <= 30 pA
+   reset on over off                                 750
+   iref pin           slow    diode Vsg 273 mV       27 mV    >= 50 mV
+                      slow    DAC bench              53 mV    >= 50 mV
+   DAC LSB            fast    diode Vsg 44 mV        130 pA   150 to 200 pA
+                      fast    DAC bench              133 pA   150 to 200 pA
+
+   Level shifter input nMOS, W 0.15 um, on at slow (Vgs 0.30 V, Vds 1.08 V) and off at fast (Vgs 0, Vds 1.32 V)
+
+   L (um)  on, slow  off, fast  on over off
+   ------  --------  ---------  -----------
+   0.13    0.215 nA  0.291 nA   0.738
+   0.25    2.9 nA    1.45 nA    2
+   0.5     12.6 nA   3.29 nA    3.84
+   1       21.5 nA   3.69 nA    5.82
+   2       22.6 nA   2.97 nA    7.61
+   8       13.6 nA   1.3 nA     10.4
+
+   The off current is of one device, an upper bound for a stack. The level shifter's standby share of 2.5 nW
+   allows 1.89 nA at 1.32 V.
+
+   Overhead a cycle at slow
+
+   item                                                       value
+   ---------------------------------------------------------  --------
+   Cf, typical                                                2.17 fF
+   Cf, wcs                                                    2.37 fF
+   Q = Cf x 0.30 V                                            0.710 fC
+   limit Q / (27 x 100 pA) for a span of 10                   263 ns
+   budget: reset 40 ns, out rise 30 ns, level shifter 150 ns  220 ns
+   reset, Q over the reset nMOS current                       22 ns
+
+   Sizes used (um)
+
+   device           W/L          note
+   ---------------  -----------  --------------------------------------------------
+   DAC unit         0.5/2.4      10 diode units, 8 at code 8
+   DAC switch       0.15/0.13    two in series a bit, gated at vddl, drop neglected
+   inverter 1 nMOS  0.15/0.5
+   inverter 1 pMOS  0.15/0.25
+   reset nMOS       0.3/1
+   reset enable     0.15/0.13    3 in series
+   Cf               1.15 x 1.15  cap_cmim
+
+   Corners: tt 0.35 V 27 C, slow 0.30 V 0 C, fast 0.40 V 70 C.
+
+Reading the results
+-------------------
+
+The mismatch total of 4.5 % meets the specification's sigma limit and its stretch limit. The supply
+line of 16.7 % meets the 30 % limit of the specification, but it is above its design target of 15 %.
+
+The trip-point line of 3.3 % is just above its target of 3 %. Because it is a bound, the mismatch
+testbench at code 8 decides it.
+
+The reset path leaks 43 pA at fast, about twice the 20 pA expected in the architecture, and 126 pA
+at 3 sigma against the 30 pA target. That stack sets the hot leakage line at 3 sigma above its 10 %
+target, and at code 1 it takes most of the LSB at fast. The stack needs longer devices, or a fourth
+device, before the corners are closed.
+
+At slow, the scaled sweep puts iref 27 mV above ground, below the 50 mV compliance, while the DAC
+testbench finds 53 mV. The scaled sweep ignores the narrow-width effect of the 0.5 um units, so the
+DAC testbench figure stands, with 3 mV of margin. At fast the LSB is 133 pA, which is below the
+forecast of 150 to 200 pA and leaves more margin for the 6 MHz limit at code 15.
+
+A single input device of the level shifter never reaches an on over off ratio above 11 across the
+supplies, so its input devices must be stacked. The devices testbench has no stack at vddl, so the
+off column bounds a stack from above.
+
+The overhead limit at slow is 263 ns for a span of 10 with the 1.15 um Cf, against a budget of
+220 ns, so 43 ns of margin remain. The reset nMOS carries 32.5 nA at slow, which gives a reset near
+22 ns against the 40 ns budgeted.

@@ -1,0 +1,34 @@
+* capspyk level shifter
+
+.subckt capspyk_ls out outb spike vddl vss
+
+* input stacks
+xmn1a mirror out tail vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, best slow-on to fast-off ratio
+xmn1b tail out vss vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked, area kept low for the out load
+xmn2a level outb foot vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ wide, its leakage counts only mid-spike
+xmn2b foot outb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stacked like the out side
+
+* wilson mirror
+xmp1 diode diode vddl vddl sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice xmp2, level charges at twice the input current
+xmp2 mirror diode vddl vddl sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ mirror unit
+xmp3 level mirror diode vddl sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ length with the most current at slow
+
+* Keep the input stack's leakage out of the mirror loop at fast: this off device supplies most of it,
+* so the loop does not double it through xmp3. It is negligible against the stack at slow.
+xmp6 mirror vddl vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ leaks more than the input stack at fast
+
+* output stage
+xmp4 levelb level vddl vddl sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, small load on level
+xmn4a levelb level stack vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked minimum, low leakage in standby
+xmn4b stack level vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked minimum
+xmp5 spike levelb vddl vddl sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, low leakage in standby, 1 ns edge at typical
+xmn5 spike levelb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice minimum for the falling edge
+
+* wire loads
+cmirror mirror vss {cw_ls_mirror}
+cdiode diode vss {cw_ls_diode}
+clevel level vss {cw_ls_level}
+clevelb levelb vss {cw_ls_levelb}
+cspike spike vss {cw_ls_spike}
+
+.ends
