@@ -10,15 +10,20 @@ reset
 tran 10n 40u 0 5n
 let vh = 0.5*v(vddn)[length(v(vddn))-1]
 let t_first = -1
-let t_last = -1
-meas tran t_first when v(xdut.out)=$&vh rise=3
-meas tran t_last when v(xdut.out)=$&vh rise=10
-if t_first < 0 or t_last < 0
-  echo "error: code 15 gave fewer than 10 membrane cycles in 40 us"
+let t_next = -1
+meas tran t_first when v(xdut.out)=$&vh rise=2
+meas tran t_next when v(xdut.out)=$&vh rise=4
+if t_first < 0 or t_next < 0
+  echo "error: code 15 gave fewer than 4 membrane cycles in 40 us"
   quit 1
 end
-let period = (t_last - t_first)/7
+let period = (t_next - t_first)/2
 let t0 = t_first - 0.5*period
+let tstop = t0 + 1.2*8*period
+set start = "$&t0"
+if tstop > 40u
+  tran 10n $&tstop 0 5n
+end
 let out = v(xdut.out)
 let mem = v(xdut.mem)
 let spike = v(spike)
@@ -28,5 +33,5 @@ let ivddn = -i(vneuron)
 let ivddl = -i(vlogic)
 let iref = i(viref)
 wrdata wave.txt out mem spike vddn vddl ivddn ivddl iref
-echo "t0 = $&t0" > window.txt
+echo "t0 = $start" > window.txt
 .endc

@@ -1,40 +1,56 @@
 capspyk core bench
 
+.include ../ip/capspyk_wires.spice
 .include ../ip/capspyk_core.spice
-.param wn1=0.15u ln1=0.13u wp1=0.3u lp1=0.13u wn2=0.3u ln2=0.13u wp2=2u lp2=0.25u wn3=0.3u ln3=1u
-.param itest=1.5n
+.include ../ip/capspyk_ls.spice
 
-vsup vddn_src 0 {vdd}
-rsup vddn_src vddn 1
-vlog vddl 0 {vddl}
+* test current in place of the dac at code 15, with the dac's estimated drain load
+.param itest=1.5n cdac=1.5f
+
+vsupply neuron_source 0 {vdd}
+rsupply neuron_source vddn 1
+vlogic logic_source 0 {vddl}
+rlogic logic_source vddl 1
 
 itest vddn mem pwl(0 0 100n 0 110n {itest})
-xdut mem ack out outb vddn 0 capspyk_core
-cls1 out 0 1f
-cls2 outb 0 1f
+cdac mem 0 {cdac}
+crails vddn 0 {cw_top_vddn}
+crailsl vddl 0 {cw_top_vddl}
+xcore mem spike out outb vddn 0 capspyk_core
+xls out outb spike vddl 0 capspyk_ls
 
-* stand-in for the level shifter: logistic switch, then rc delay and two kit inverters
-bls ackraw 0 v = {vddl}/(1+exp(-(v(out)-{vdd}/2)/0.005))
-rls ackraw ackrc 100k
-cls ackrc 0 0.5p
-xi1 ackb ackrc vddl 0 sg13g2_inv_1
-xi2 ack ackb vddl 0 sg13g2_inv_1
+* accelerator load
+cspike spike 0 2f
+xload load_out spike vddl 0 sg13g2_buf_1
+cload load_out 0 5f
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 12u
-let vh = 0.5*v(vddn)[0]
-let lh = 0.5*v(vddl)[0]
-meas tran t1 when v(out)=$&vh rise=3
-meas tran t2 when v(out)=$&vh rise=8
-meas tran tf when v(out)=$&vh fall=3
-meas tran ta when v(ack)=$&lh rise=3
-let period_ns = (t2-t1)/5*1e9
-let high_ns = (tf-t1)*1e9
-let ack_ns = (ta-t1)*1e9
+tran 10n 25u 0 5n
+let mem = v(mem)
+let out = v(out)
+let outb = v(outb)
+let spike = v(spike)
+wrdata core.txt mem out outb spike
+let vh = 0.5*v(vddn)[length(v(vddn))-1]
+let lh = 0.5*v(vddl)[length(v(vddl))-1]
+let t_first = -1
+let t_last = -1
+let t_fall = -1
+let t_spike = -1
+meas tran t_first when v(out)=$&vh rise=3
+meas tran t_last when v(out)=$&vh rise=8
+meas tran t_fall when v(out)=$&vh fall=3
+meas tran t_spike when v(spike)=$&lh rise=3
+if t_first < 0 or t_last < 0 or t_fall < t_first or t_spike < t_first
+  echo "error: fewer than 8 membrane cycles"
+  quit 1
+end
+let period_ns = (t_last - t_first)/5*1e9
+let high_ns = (t_fall - t_first)*1e9
+let spike_delay_ns = (t_spike - t_first)*1e9
 echo "period_ns = $&period_ns"
 echo "high_ns = $&high_ns"
-echo "ack_delay_ns = $&ack_ns"
-wrdata core.txt v(mem) v(out) v(outb) v(ack)
+echo "spike_delay_ns = $&spike_delay_ns"
 .endc

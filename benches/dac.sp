@@ -34,7 +34,7 @@ vmem mem 0 dc {vmem} ac {acmem}
 xdac iref w0 w1 w2 w3 mem vddn 0 capspyk_dac
 
 .control
-save v(iref) v(vddn) v(mem) v(xdac.source3) i(vmem)
+save v(iref) v(vddn) v(mem) v(xdac.source3) i(vmem) i(vprobe)
 let icode = vector(16)
 let vref = 0
 let vhalf = 0
@@ -81,9 +81,12 @@ let c_mem0 = 0
 let c_iref15 = 0
 let c_iref0 = 0
 
-* unit gate area (um2) and pmos pelgrom coefficient (v um), kept equal to the dac
-let unit_area = 1.2985
+* unit size (um) and the kit's pmos mismatch coefficients, kept equal to the dac
+let unit_width = 0.3
+let unit_length = 0.95
 let avt_pmos = 2.2e-3
+let amu_pmos = 3.3e-3
+let sigma_width = 4e-3
 
 * codes at mem 0.1 v
 while k < 16
@@ -176,8 +179,10 @@ alterparam isink = 1.05n
 reset
 op
 let gm_over_id = ln(i(vmem)/i8_base)/(v8_base - v(iref))
-let sigma_unit = avt_pmos/sqrt(unit_area)
-let sigma8 = gm_over_id*sigma_unit*sqrt(1/8 + 1/10)*100
+* the threshold term dominates. the width and mobility terms add about 1 % of it at 0.3 um width.
+let sigma_unit = sqrt((gm_over_id*avt_pmos)^2 + amu_pmos^2)/sqrt(unit_width*unit_length)
+let sigma_unit = sqrt(sigma_unit^2 + (sigma_width/unit_width)^2)
+let sigma8 = sigma_unit*sqrt(1/8 + 1/10)*100
 echo "gm_over_id = $&gm_over_id"
 echo "sigma_code8_pct = $&sigma8"
 

@@ -16,3 +16,6 @@
 .param cw_ls_mirror=0.2f cw_ls_diode=0.2f
 .param cw_ls_level=0.3f cw_ls_levelb=0.2f
 .param cw_ls_spike=0.5f
+
+* top level rails, wells included
+.param cw_top_vddn=10f cw_top_vddl=10f
