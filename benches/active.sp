@@ -11,10 +11,10 @@ tran 10n 40u 0 5n
 let vh = 0.5*v(vddn)[length(v(vddn))-1]
 let t_first = -1
 let t_next = -1
-meas tran t_first when v(xdut.out)=$&vh rise=2
-meas tran t_next when v(xdut.out)=$&vh rise=4
+meas tran t_first when v(xdut.out)=$&vh rise=3
+meas tran t_next when v(xdut.out)=$&vh rise=5
 if t_first < 0 or t_next < 0
-  echo "error: code 15 gave fewer than 4 membrane cycles in 40 us"
+  echo "error: code 15 gave fewer than 5 membrane cycles in 40 us"
   quit 1
 end
 let period = (t_next - t_first)/2

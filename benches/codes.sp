@@ -15,11 +15,11 @@ let vh = 0.5*v(vddn)[length(v(vddn))-1]
 let t_first = -1
 let t_next = -1
 let t_fall = -1
-meas tran t_first when v(xdut.out)=$&vh rise=2
-meas tran t_next when v(xdut.out)=$&vh rise=4
-meas tran t_fall when v(xdut.out)=$&vh fall=2
+meas tran t_first when v(xdut.out)=$&vh rise=3
+meas tran t_next when v(xdut.out)=$&vh rise=5
+meas tran t_fall when v(xdut.out)=$&vh fall=3
 if t_first < 0 or t_next < 0 or t_fall < t_first
-  echo "error: code 15 gave fewer than 4 membrane cycles in 40 us"
+  echo "error: code 15 gave fewer than 5 membrane cycles in 40 us"
   quit 1
 end
 let period = (t_next - t_first)/2
@@ -43,12 +43,12 @@ let iref = i(viref)
 wrdata wave_c15.txt out mem spike vddn vddl ivddn ivddl iref
 echo "t0_c15 = $start" >> window.txt
 
-* codes 14 to 1: two cycles to settle, then eight intervals with a fifth to spare
+* codes 14 to 1: three cycles to settle, then eight intervals with a fifth to spare
 foreach code 14 13 12 11 10 9 8 7 6 5 4 3 2 1
   alterparam code = $code
   reset
   let estimate = $high15 + ($period15 - $high15)*15/$code
-  let t0 = 0.2u + 2*estimate
+  let t0 = 0.2u + 3*estimate
   let tstop = t0 + 1.2*8*estimate
   set start = "$&t0"
   set estimate1 = "$&estimate"

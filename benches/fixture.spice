@@ -2,10 +2,15 @@
 
 .include ../ip/capspyk.spice
 
-* the idle operating point fails to converge without shunts; 1e14 ohm draws at most 4 fA a node
-.option rshunt=1e14
+* the idle operating point fails to converge without shunts and a first guess of the floating
+* nodes; 1e14 ohm draws at most 4 fA a node
+.option rshunt=1e14 itl1=500 gminsteps=20 srcsteps=20
+.nodeset v(xdut.mem)=0.1 v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
+.nodeset v(xdut.xdac.source0)={vdd/2} v(xdut.xdac.source1)={vdd/2} v(xdut.xdac.source2)={vdd/2}
+.nodeset v(xdut.xdac.source3)={vdd/2} v(xdut.xdac.mid0)={vdd} v(xdut.xdac.mid1)={vdd}
+.nodeset v(xdut.xdac.mid2)={vdd} v(xdut.xdac.mid3)={vdd}
 
-.param code=0 start={code} vneuron={vdd} ramp=0 tramp=1u
+.param code=0 start=0 vneuron={vdd} ramp=0 tramp=1u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
 .param start0={start-2*floor(start/2)} start1={floor(start/2)-2*floor(start/4)}
@@ -23,7 +28,7 @@ isink iref_sink 0 pwl(0 {1n*(1-ramp)} {tramp} 1n)
 rsink iref_sink 0 5g
 csink iref_sink 0 1p
 
-* weight drivers on their own logic supply, from the start code to the code at 100 ns
+* weight drivers on their own logic supply, from code 0 at the operating point to the code at 100 ns
 vweight weight_supply 0 {vddl}
 vbit0 bit0_source 0 pwl(0 {vddl*(1-start0)} 100n {vddl*(1-start0)} 102n {vddl*(1-bit0)})
 vbit1 bit1_source 0 pwl(0 {vddl*(1-start1)} 100n {vddl*(1-start1)} 102n {vddl*(1-bit1)})
