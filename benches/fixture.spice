@@ -3,24 +3,25 @@
 .include ../ip/capspyk.spice
 
 * the idle operating point fails to converge without shunts and a first guess of the floating
-* nodes; 1e14 ohm draws at most 4 fA a node
-.option rshunt=1e14 itl1=500 gminsteps=20 srcsteps=20
+* nodes; 1e13 ohm draws at most 40 fA a node, well below the leakage that the rows judge
+.option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20
 .nodeset v(xdut.mem)=0.1 v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
 .nodeset v(xdut.xdac.source0)={vdd/2} v(xdut.xdac.source1)={vdd/2} v(xdut.xdac.source2)={vdd/2}
 .nodeset v(xdut.xdac.source3)={vdd/2} v(xdut.xdac.mid0)={vdd} v(xdut.xdac.mid1)={vdd}
 .nodeset v(xdut.xdac.mid2)={vdd} v(xdut.xdac.mid3)={vdd}
 
-.param code=0 start=0 vneuron={vdd} ramp=0 tramp=1u
+.param code=0 vneuron={vdd} ramp=0 tramp=1u
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
-.param start0={start-2*floor(start/2)} start1={floor(start/2)-2*floor(start/4)}
-.param start2={floor(start/4)-2*floor(start/8)} start3={floor(start/8)-2*floor(start/16)}
 
-* supplies through 1 ohm
+* supplies through 1 ohm, decoupled at the pins
+* a bare 1 ohm rail stalls the time step at fast, so each pin carries 1 pF of supply decoupling
 vneuron neuron_source 0 pwl(0 {vneuron*(1-ramp)} {tramp} {vneuron})
 rneuron neuron_source vddn 1
+cneuron vddn 0 1p
 vlogic logic_source 0 pwl(0 {vddl*(1-ramp)} {tramp} {vddl})
 rlogic logic_source vddl 1
+clogic vddl 0 1p
 
 * reference sink with its source impedance
 viref iref iref_sink 0
@@ -30,10 +31,10 @@ csink iref_sink 0 1p
 
 * weight drivers on their own logic supply, from code 0 at the operating point to the code at 100 ns
 vweight weight_supply 0 {vddl}
-vbit0 bit0_source 0 pwl(0 {vddl*(1-start0)} 100n {vddl*(1-start0)} 102n {vddl*(1-bit0)})
-vbit1 bit1_source 0 pwl(0 {vddl*(1-start1)} 100n {vddl*(1-start1)} 102n {vddl*(1-bit1)})
-vbit2 bit2_source 0 pwl(0 {vddl*(1-start2)} 100n {vddl*(1-start2)} 102n {vddl*(1-bit2)})
-vbit3 bit3_source 0 pwl(0 {vddl*(1-start3)} 100n {vddl*(1-start3)} 102n {vddl*(1-bit3)})
+vbit0 bit0_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit0)})
+vbit1 bit1_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit1)})
+vbit2 bit2_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit2)})
+vbit3 bit3_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit3)})
 rbit0 bit0_source bit0_in 1k
 rbit1 bit1_source bit1_in 1k
 rbit2 bit2_source bit2_in 1k

@@ -457,6 +457,18 @@ def measure_codes(directory):
     return figures
 
 
+def measure_span(directory):
+    rates, errors = {}, 0
+    for code in (1, 15):
+        wave = load_run(directory / f"wave_c{code}.txt", read_window(directory, f"t0_c{code}"))
+        cycles = cycle_times(wave)
+        intervals(wave, cycles)
+        errors += check_spikes(wave, cycles).errors
+        rates[code] = rate(cycles)
+    return {"rate1_khz": rates[1] / 1e3, "rate15_mhz": rates[15] / 1e6, "span": rates[15] / rates[1],
+            "pulse_errors": errors}
+
+
 def measure_active(directory):
     wave = load_run(directory / "wave.txt", read_window(directory))
     cycles = cycle_times(wave)
@@ -517,6 +529,7 @@ def measure_startup(directory):
 BENCHES = {
     "function": measure_function,
     "codes": measure_codes,
+    "span": measure_span,
     "active": measure_active,
     "idle": measure_idle,
     "mismatch": measure_mismatch,

@@ -505,3 +505,12 @@ def test_codes_windows_are_per_code(tmp_path):
     (tmp_path / "window.txt").write_text("".join(lines))
     with pytest.raises(MeasureError, match="wave_c1.txt: .* membrane intervals"):
         run("codes", tmp_path)
+
+
+def test_span_bench(tmp_path):
+    write_codes(tmp_path, rate1=40e3, rates={15: 500e3})
+    figures = run("span", tmp_path)
+    assert figures["rate1_khz"] == pytest.approx(40, rel=1e-6)
+    assert figures["rate15_mhz"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["span"] == pytest.approx(12.5, rel=1e-6)
+    assert figures["pulse_errors"] == 0
