@@ -2,10 +2,14 @@
 
 .include ../ip/capspyk.spice
 
+* the operating point holds mem at vss, so that iref starts settled at the bench's own code
+* and the neuron starts at the bottom of a cycle
+.ic v(xdut.mem)=0
+
 * the idle operating point fails to converge without shunts and a first guess of the floating
 * nodes; 1e13 ohm draws at most 40 fA a node, well below the leakage that the rows judge
 .option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20
-.nodeset v(xdut.mem)=0.1 v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
+.nodeset v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
 .nodeset v(xdut.xdac.source0)={vdd/2} v(xdut.xdac.source1)={vdd/2} v(xdut.xdac.source2)={vdd/2}
 .nodeset v(xdut.xdac.source3)={vdd/2} v(xdut.xdac.mid0)={vdd} v(xdut.xdac.mid1)={vdd}
 .nodeset v(xdut.xdac.mid2)={vdd} v(xdut.xdac.mid3)={vdd}
@@ -29,12 +33,12 @@ isink iref_sink 0 pwl(0 {1n*(1-ramp)} {tramp} 1n)
 rsink iref_sink 0 5g
 csink iref_sink 0 1p
 
-* weight drivers on their own logic supply, from code 0 at the operating point to the code at 100 ns
+* weight drivers on their own logic supply
 vweight weight_supply 0 {vddl}
-vbit0 bit0_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit0)})
-vbit1 bit1_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit1)})
-vbit2 bit2_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit2)})
-vbit3 bit3_source 0 pwl(0 {vddl} 100n {vddl} 102n {vddl*(1-bit3)})
+vbit0 bit0_source 0 {vddl*(1-bit0)}
+vbit1 bit1_source 0 {vddl*(1-bit1)}
+vbit2 bit2_source 0 {vddl*(1-bit2)}
+vbit3 bit3_source 0 {vddl*(1-bit3)}
 rbit0 bit0_source bit0_in 1k
 rbit1 bit1_source bit1_in 1k
 rbit2 bit2_source bit2_in 1k
