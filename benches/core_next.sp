@@ -28,8 +28,8 @@ cload load_out 0 5f
 .control
 save v(mem) v(out) v(outb) v(spike) v(vddn) v(vddl) i(vsupply) i(vlogic)
 
-* code 0: the membrane must park below the trip
-if itest_value = 0
+* code 0, or the dac leakage alone: the membrane must park below the trip
+if itest_value < 50p
   tran 10n 20u 0 10n
   let vh = 0.5*v(vddn)[length(v(vddn))-1]
   meas tran mem_park avg v(mem) from=18u to=20u

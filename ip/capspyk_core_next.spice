@@ -3,11 +3,11 @@
 .subckt capspyk_core mem ack out outb vddn vss
 
 * threshold inverter, pmos well on vss for forward body bias
-xmn1 outb mem vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long enough for the halo gain at slow, small gate on mem
-xmp1 outb mem vddn vss sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ strongest pmos length at slow, minimum width keeps mem light
+xmn1 outb mem vss vss sg13_lv_nmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ reverse short-channel length, strongest at slow, lowers the slow trip
+xmp1 outb mem vddn vss sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice minimum, halves the outb rise after the reset at slow
 
 * output inverter
-xmn2 out outb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ same device as mn1
+xmn2 out outb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ small gate on outb
 xmp2 out outb vddn vss sg13_lv_pmos w=0.6u l=0.25u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u  $ sources the reset displacement current, about 10 na at slow
 
 * feedback capacitor
