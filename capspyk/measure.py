@@ -281,9 +281,11 @@ def low_level(wave):
     ratio = spike_ratio(wave)
     rises = crossings(time, ratio, HALF, rising=True)
     falls = crossings(time, ratio, HALF, rising=False)
-    starts = np.concatenate(([time[0]], falls)) if ratio[0] < HALF else falls
-    stops = np.concatenate((rises, [time[-1]])) if ratio[-1] < HALF else rises
-    if not starts.size:
+
+    # only stretches between two pulses count, because one cut by the window ends in an edge
+    starts = falls[falls < rises[-1]] if rises.size else falls[:0]
+    stops = np.array([rises[rises > start][0] for start in starts])
+    if not rises.size and not falls.size:
         starts, stops = time[:1], time[-1:]
 
     # both ends trimmed, so that neither edge of a pulse counts as low

@@ -514,3 +514,20 @@ def test_span_bench(tmp_path):
     assert figures["rate15_mhz"] == pytest.approx(0.5, rel=1e-6)
     assert figures["span"] == pytest.approx(12.5, rel=1e-6)
     assert figures["pulse_errors"] == 0
+
+
+def test_low_level_ignores_an_edge_cut_by_the_window(tmp_path):
+    period = 1e-6
+    cycles = [T0 + (0.3 + index) * period for index in range(9)]
+    # the window ends 4 ns into the last falling edge, with the spike at 20 % of vddl
+    end = cycles[-1] + 20e-9 + 2e-9 + 50e-9 + 4e-9
+    columns = train(cycles, end)
+    figures = run("codes", write_codes(tmp_path))
+    assert figures["pulse_low_max_pct"] == pytest.approx(0.0, abs=1e-9)
+    write_wave(tmp_path / "wave_c5.txt", columns)
+    assert run("codes", tmp_path)["pulse_low_max_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_low_level_between_pulses_is_caught(tmp_path):
+    write_codes(tmp_path, options={7: {"spike_low": 0.12}})
+    assert run("codes", tmp_path)["pulse_low_max_pct"] == pytest.approx(12, rel=1e-6)
