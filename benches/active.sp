@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam code = 15
 reset
-tran 20n 40u 0 20n
+tran 10n 40u 0 10n
 let vh = 0.5*v(vddn)[length(v(vddn))-1]
 let t_first = -1
 let t_next = -1
@@ -22,7 +22,7 @@ let t0 = t_first - 0.5*period
 let tstop = t0 + 1.2*8*period
 set start = "$&t0"
 if tstop > 40u
-  tran 20n $&tstop 0 20n
+  tran 10n $&tstop 0 10n
 end
 let out = v(xdut.out)
 let mem = v(xdut.mem)

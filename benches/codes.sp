@@ -10,7 +10,7 @@ echo "" > window.txt
 * code 15 first, because its period and high time size every other window
 alterparam code = 15
 reset
-tran 20n 40u 0 20n
+tran 10n 40u 0 10n
 let vh = 0.5*v(vddn)[length(v(vddn))-1]
 let t_first = -1
 let t_next = -1
@@ -30,7 +30,7 @@ set period15 = "$&period"
 set high15 = "$&high"
 set start = "$&t0"
 if tstop > 40u
-  tran 20n $&tstop 0 20n
+  tran 10n $&tstop 0 10n
 end
 let out = v(xdut.out)
 let mem = v(xdut.mem)
@@ -52,7 +52,7 @@ foreach code 14 13 12 11 10 9 8 7 6 5 4 3 2 1
   let tstop = t0 + 1.2*8*estimate
   set start = "$&t0"
   set estimate1 = "$&estimate"
-  tran 20n $&tstop 0 20n
+  tran 10n $&tstop 0 10n
   let out = v(xdut.out)
   let mem = v(xdut.mem)
   let spike = v(spike)

@@ -27,7 +27,7 @@ cload load_out 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20n 25u 0 20n
+tran 10n 25u 0 10n
 let mem = v(mem)
 let out = v(out)
 let outb = v(outb)

@@ -7,7 +7,7 @@ set wr_singlescale
 set wr_vecnames
 alterparam code = 8
 reset
-tran 20n 26u 0 20n
+tran 10n 26u 0 10n
 let t0 = 6u
 let out = v(xdut.out)
 let mem = v(xdut.mem)

@@ -8,7 +8,7 @@ set wr_vecnames
 alterparam code = 15
 alterparam ramp = 1
 reset
-tran 20n 60u 0 20n
+tran 10n 60u 0 10n
 let out = v(xdut.out)
 let mem = v(xdut.mem)
 let spike = v(spike)

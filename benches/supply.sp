@@ -11,7 +11,7 @@ foreach supply 0.300 0.325 0.350 0.375 0.400
   alterparam code = 8
   alterparam vneuron = $supply
   reset
-  tran 20n 40u 0 20n
+  tran 10n 40u 0 10n
   let vh = 0.5*$supply
   let t_first = -1
   let t_next = -1
@@ -26,7 +26,7 @@ foreach supply 0.300 0.325 0.350 0.375 0.400
   let tstop = start + 1.2*8*period
   set start = "$&start"
   if tstop > 40u
-    tran 20n $&tstop 0 20n
+    tran 10n $&tstop 0 10n
   end
   let out = v(xdut.out)
   let mem = v(xdut.mem)

@@ -9,13 +9,13 @@ from pathlib import Path
 
 import numpy as np
 
-# sizes in um, as drawn in ip/capspyk_dac.spice
-DAC_UNIT = (0.5, 2.4)
+# sizes in um, from ip/capspyk_dac.spice
+DAC_UNIT = (0.3, 0.95)
 DAC_SWITCH = (0.15, 0.13)
 REFERENCE_UNITS = 10
 CODE8_UNITS = 8
 
-# sizes in um, as drawn in ip/capspyk_core.spice
+# sizes in um, from ip/capspyk_core.spice
 INV1_NMOS = (0.15, 0.5)
 INV1_PMOS = (0.15, 0.25)
 RESET_NMOS = (0.3, 1.0)
