@@ -1,7 +1,7 @@
 CONFIG := signoff/capspyk.toml
 PYTHON ?= python3
 
-.PHONY: check test signoff pending typical budget
+.PHONY: check test signoff pending typical budget crossings
 
 check: test signoff pending
 
@@ -20,3 +20,6 @@ typical:
 
 budget:
 	$(PYTHON) -m capspyk.budget
+
+crossings:
+	$(PYTHON) -m capspyk.crossings

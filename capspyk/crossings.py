@@ -22,18 +22,25 @@ CROSSINGS = {
 }
 
 
+BASES = {}
+
+
 class CrossingError(Exception):
     pass
 
 
 def base_deck(corner):
+    # one signoff run a corner writes the deck that the crossings from that corner change
+    if corner in BASES:
+        return BASES[corner]
     folder = OUT / f"base_{corner}"
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "-j", "1", "--out", str(folder)]
     subprocess.run(command, check=False, capture_output=True, text=True)
     deck = folder / "spec" / BENCH / corner / "run.sp"
     if not deck.is_file():
         raise CrossingError(f"{deck}: signoff wrote no deck")
-    return folder, deck
+    BASES[corner] = folder, deck
+    return BASES[corner]
 
 
 def change(text, changes):

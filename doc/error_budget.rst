@@ -1,7 +1,8 @@
 Error budget
 ============
 
-The rate of the neuron is close to I_DAC / (Cf x vddn), so the error of the code 8 rate splits into
+The rate of the neuron is I_DAC over the charge moved per cycle, which the architecture puts near
+Cf x vddn, so the error of the code 8 rate splits into
 the error of the DAC current, the spread of the threshold inverter, the leakage at the membrane and
 the supply. The budget takes its device currents from the one-transistor sweep of the devices
 testbench at tt, slow and fast, and the DAC current and code 0 leakage from the DAC testbench at
@@ -50,18 +51,18 @@ end. The devices and DAC testbenches ran at those corners only, and the crossing
 
    contributor            error    kind     corner  budget  specification
    ---------------------  -------  -------  ------  ------  ------------------
-   DAC mismatch           3.01 %   1 sigma  tt      5 %
+   DAC mismatch           5.99 %   1 sigma  tt      5 %
    trip-point spread      3.27 %   1 sigma  tt      3 %
-   mismatch total         4.45 %   1 sigma  tt              15 % (stretch 8 %)
-   hot leakage            5.43 %   nominal  fast    10 %
-                          13.61 %  3 sigma  fast    10 %
+   mismatch total         6.83 %   1 sigma  tt              15 % (stretch 8 %)
+   hot leakage            4.64 %   nominal  fast    10 %
+                          12.01 %  3 sigma  fast    10 %
    supply 0.30 to 0.40 V  16.67 %  worst    tt      15 %    30 %
 
-   DAC mismatch: sigma(Vt) 2.01 mV a unit, gm/Id 31.6 /V (n 1.22) at Vsg 172 mV,
+   DAC mismatch: sigma(Vt) 4.12 mV a unit, gm/Id 30.6 /V (n 1.26) at Vsg 163 mV,
      8 output units against 10 diode units.
    Trip point: sigma 9.2 mV over a 280 mV membrane swing (0.8 x vddn).
-   Hot leakage: reset path 43.4 pA (126 pA at 3 sigma) plus DAC code 0 11.7 pA,
-     against code 8 1014 pA (DAC bench).
+   Hot leakage: reset path 43.4 pA (126 pA at 3 sigma) plus DAC code 0 8.7 pA,
+     against code 8 1124 pA (DAC bench).
    Supply: rate against 1 / vddn, +16.7 % at 0.30 V, -12.5 % at 0.40 V.
 
    Device windows
@@ -72,10 +73,10 @@ end. The devices and DAC testbenches ran at those corners only, and the crossing
    reset path off     fast    stack, Vds 0.2 V       43.4 pA
                       fast    stack, 3 sigma         126 pA   <= 30 pA
    reset on over off                                 750
-   iref pin           slow    diode Vsg 273 mV       27 mV    >= 50 mV
-                      slow    DAC bench              53 mV    >= 50 mV
-   DAC LSB            fast    diode Vsg 44 mV        130 pA   150 to 200 pA
-                      fast    DAC bench              133 pA   150 to 200 pA
+   iref pin           slow    diode Vsg 267 mV       33 mV    >= 50 mV
+                      slow    DAC bench              52 mV    >= 50 mV
+   DAC LSB            fast    diode Vsg 33 mV        148 pA   150 to 200 pA
+                      fast    DAC bench              147 pA   150 to 200 pA
 
    Level shifter input nMOS, W 0.15 um, on at slow (Vgs 0.30 V, Vds 1.08 V) and off at fast (Vgs 0, Vds 1.32 V)
 
@@ -106,7 +107,7 @@ end. The devices and DAC testbenches ran at those corners only, and the crossing
 
    device           W/L          note
    ---------------  -----------  --------------------------------------------------
-   DAC unit         0.5/2.4      10 diode units, 8 at code 8
+   DAC unit         0.3/0.95     10 diode units, 8 at code 8
    DAC switch       0.15/0.13    two in series a bit, gated at vddl, drop neglected
    inverter 1 nMOS  0.15/0.5
    inverter 1 pMOS  0.15/0.25
@@ -119,26 +120,29 @@ end. The devices and DAC testbenches ran at those corners only, and the crossing
 Reading the results
 -------------------
 
-The mismatch total of 4.5 % meets the specification's sigma limit and its stretch limit. The supply
-line of 16.7 % meets the 30 % limit of the specification, but it is above its design target of 15 %.
+The mismatch total of 6.8 % meets the specification's sigma limit of 15 % and its stretch limit of
+8 %. The DAC now takes 6.0 % of it, above the 5 % target, because its units were narrowed to keep
+the membrane light (see the design notes). The whole circuit with the kit's mismatch models reads
+7.46 % over 30 seeds (mismatch bench, tt, schematic with mismatch), close to the budget. The
+trip-point line of 3.3 % is a bound, as noted above.
 
-The trip-point line of 3.3 % is just above its target of 3 %. Because it is a bound, the mismatch
-testbench at code 8 decides it.
+The supply line of 16.7 % is the 1 / vddn bound. The supply bench of the whole circuit reads
+9.57 % at tt, because the charge per cycle does not scale with vddn alone.
 
-The reset path leaks 43 pA at fast, about twice the 20 pA expected in the architecture, and 126 pA
-at 3 sigma against the 30 pA target. That stack sets the hot leakage line at 3 sigma above its 10 %
-target, and at code 1 it takes most of the LSB at fast. The stack needs longer devices, or a fourth
-device, before the corners are closed.
+The reset path leaks 43 pA at fast with Vds of 0.2 V, and 126 pA at 3 sigma, against the 30 pA
+target. In the circuit MN3 is in series with that stack and is off whenever out is low, so the
+path leakage out of mem is far below this bound, and the code 0 row reads 0 % at every corner
+(codes bench). The hot leakage line is therefore a bound as well.
 
-At slow, the scaled sweep puts iref 27 mV above ground, below the 50 mV compliance, while the DAC
-testbench finds 53 mV. The scaled sweep ignores the narrow-width effect of the 0.5 um units, so the
-DAC testbench figure stands, with 3 mV of margin. At fast the LSB is 133 pA, which is below the
-forecast of 150 to 200 pA and leaves more margin for the 6 MHz limit at code 15.
+At slow the scaled sweep puts iref 33 mV above ground, below the 50 mV compliance, while the DAC
+testbench finds 52 mV. The scaled sweep ignores the narrow-width effect of the 0.3 um units, so the
+DAC testbench figure stands, with 2 mV of margin. At fast the LSB is 147 pA.
 
 A single input device of the level shifter never reaches an on over off ratio above 11 across the
-supplies, so its input devices must be stacked. The devices testbench has no stack at vddl, so the
+supplies, so its input devices are stacked. The devices testbench has no stack at vddl, so the
 off column bounds a stack from above.
 
-The overhead limit at slow is 263 ns for a span of 10 with the 1.15 um Cf, against a budget of
-220 ns, so 43 ns of margin remain. The reset nMOS carries 32.5 nA at slow, which gives a reset near
-22 ns against the 40 ns budgeted.
+The overhead window assumes that a cycle moves Cf x vddn. The whole circuit moves about three
+times that (2.1 fC at tt), because the reset clamps mem at vss before inverter 1 switches, and its
+out-high time at slow is 1.06 us (codes bench, overhead15_ns) against the 220 ns budgeted. Both
+parts of the window miss, and the span at slow reads 7.50. The design notes keep the causes.

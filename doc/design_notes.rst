@@ -1,0 +1,460 @@
+Design notes
+============
+
+These notes keep each design failure met on the way to the first whole circuit, with its cause and
+fix. Figures name the bench and corner that made them; all are from the schematic with junction
+areas and the estimated wire loads of ip/capspyk_wires.spice, as no block is drawn yet.
+
+Neuron core
+-----------
+
+Charge per cycle twice Cf x vddn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first core (inverter 1 with L 0.13 um devices, MP2 of 2 um, MN3 of 0.3/1 um, Cf of
+1.3 x 1.3 um) reached 0.73 MHz at 1.5 nA in the core bench at tt, against about 1.6 MHz expected
+from I / (Cf x vddn). The charge per cycle was 1.8 fC. The waveform shows the cause: the reset
+pulls mem down to vss in a few ns, far faster than inverter 1 can follow, and mem sits clamped at
+0 V until outb rises and out falls. A cycle therefore moves Cf x vddn plus Ctot x Vup, where Vup is
+the trip point (about 0.17 V at tt) and Ctot all the capacitance at mem. The fix so far is the
+smallest legal MIM (1.15 x 1.15 um, 2.2 fF), minimum gates on mem and the narrow DAC units below.
+The whole circuit still moves about 2.1 fC a cycle at tt (codes bench, rate15_mhz 0.67), so the
+rate at code 15 misses the specification's 1 MHz at typical. It stays listed as unmet.
+
+Three attempts are recorded for this row. The first core gave 0.73 MHz at 1.5 nA in the core
+bench. The second (the present core, with the narrow DAC) gives 0.670 MHz in the whole circuit
+(codes bench, tt). The third was a search over the core in the core_next bench at tt, slow and fast
+with 4.3 fF of DAC and wire load on mem, summarised below. No variant with the reset to vss moved
+less than 2.2 fC a cycle at tt, because the clamp and not the reset current sets the charge. The
+candidate of that search (inverter 1 with an nMOS of 0.15 x 2 um and a pMOS of 0.30 x 0.25 um)
+shortens the out-high time at slow from 1.1 us to 0.69 us at 5 % of the code 15 rate at tt.
+
+Half-on latch at slow
+~~~~~~~~~~~~~~~~~~~~~
+
+With L 0.13 um inverters the core stuck at slow (ss, 0 C, 0.30 V) with mem near 0.15 V, out near
+0.2 V and ack high, both from the operating point and after a current step. At slow those
+inverters carry about 100 pA, so inverter 1 answers in microseconds, while MN3 closes a negative
+feedback loop on mem with a conductance set by the input current (about 50 nS at 1.5 nA). The
+negative loop is the faster one, and the equilibrium in which MN3 sinks exactly the input current
+is stable. The fix uses the reverse short-channel effect of the kit's nMOS (an L 0.5 um device
+carries about 80 times an L 0.13 um one at slow) and puts the core pMOS in a well tied to vss.
+
+Weak pMOS at slow
+~~~~~~~~~~~~~~~~~
+
+An ss pMOS at 0 C carries 1.7 nA per um at a Vsg of 0.30 V (L 0.25 um, the best length), so no
+static pull-up in the 0.30 V domain lifts a few fF by 0.3 V in less than about 120 ns at any width,
+because its own drain junction grows with its current. The rise of out and of outb after the reset
+set the out-high time at slow to 1.1 to 1.3 us. The pMOS of both inverters now have their wells on
+vss (forward body bias of vddn), which raises their current 6.9 times at slow, 5.5 times at tt and
+2.5 times at fast in the devices sweep, for about 34 pA of well diode current a minimum device at
+fast. The out-high time at slow fell to about 0.6 us in the core bench with an ideal level shifter
+and to 1.07 us with the real one (core bench, slow).
+
+Inverter 1 leakage at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 0 the core draws about 6.5 nA from vddn at fast (core_next bench, test current 0), most of
+it the off current of the L 0.5 um nMOS of inverter 1 (the reverse short-channel effect that makes
+it strong at slow also makes it leaky at fast) and of the forward-biased MP2. The idle bench at
+fast reads 3.24 nW from vddn. It is open with the standby row.
+
+Whole-circuit benches
+---------------------
+
+Operating point of the idle neuron
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 0 the DAC's open unit sources, the reset stack and mem carry only femtoamperes, and ngspice
+found no operating point. It then fell back to a transient operating point that leaves iref far
+from its DC level (3.7 nA instead of 1.04 nA through the pin at tt), which the settle check caught.
+The fixture now sets rshunt to 1e13 ohm (at most 40 fA a node), gives first guesses for the
+floating nodes and allows more gmin and source steps. The operating point is taken at code 0 at
+every corner and the weight is applied 100 ns later through the kit inverters.
+
+Operating point at the bench's own code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An operating point at codes 8 and 15 converged only at tt and only with gmin stepping, and at slow
+and fast not at all. Benches therefore start from code 0 as above. The step of the weight couples
+into iref through the unit gates, and the first membrane cycle differs, so every window opens at
+the third membrane cycle.
+
+Settle check on a spiking neuron
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The membrane edges couple into the iref pin through the gate-to-drain capacitance of the output
+units, with spikes of tens of nA on a 1 nA current. A sample-by-sample settle check therefore never
+passed. The check now compares the mean pin current of each membrane cycle with the last one,
+within 1 %, and keeps the sample check for an idle run.
+
+Time step too small
+~~~~~~~~~~~~~~~~~~~
+
+Long runs stopped with 'timestep too small' at node vddn, most often at fast as mem reached the
+trip after a long quiet ramp, with step limits of 20 ns and more, with trapezoidal integration, and
+once with tighter abstol and vntol. A bare 1 ohm rail made it worse. The benches now run gear
+integration with chgtol 1e-16 (the charges of fF nodes) and a step limit of 10 ns, the IP carries
+10 fF of estimated rail capacitance, and each bench pin 1 pF of supply decoupling behind the 1 ohm.
+The full codes bench at fast then ran clean, where the same deck with a 20 ns limit failed three of
+its sixteen runs.
+
+Standby with the load buffer on vddl
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The locked corners name vddl the supply of the level shifter and the buffer, so the benches feed
+sg13g2_buf_1 from vddl and count it. Its standby at fast is 3.6 nA at 1.32 V (devices bench,
+buf1_standby_pa), which is 4.75 nW. The 1 nA of iref at 0.40 V adds 0.40 nW, so the row's 5 nW is
+exceeded before any device of the IP draws current. Attempt 1 is the present circuit: 9.97 nW at
+fast (idle bench), of which vddl carries 6.73 nW (buffer and level shifter) and vddn 3.24 nW. The
+row stays unmet with this figure.
+
+Search for a lower charge per cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The variants below were run in the core_next bench, which drives mem from an ideal test current
+with 4.3 fF to ground for the DAC drains and the membrane wire, and loads the core with the level
+shifter, the load buffer and 2 fF. The charge per cycle is the test current times the period less
+the out-high time.
+
+Reset clamped at 0 V
+^^^^^^^^^^^^^^^^^^^^
+
+Apart from the long MN3 below, the variants with MN3 to ground gave 2.24 to 2.55 fC at tt, because the charge is set by the
+clamp and not by the reset current. With Vup at 0.17 to 0.21 V and 8 to 9 fF on mem the clamp
+alone costs 1.4 to 1.7 fC. A lower trip (mn1 0.6 x 0.5 or 0.15 x 2, mp1 0.15 x 0.5 or 0.15 x 1)
+lowered Vup by up to 30 mV but added as much gate load, and q stayed at 2.24 to 2.32 fC. MN3 at
+0.15 x 0.5 um gave 2.24 fC at tt and stretched the out-high time at slow to 1.5 us.
+
+Long reset device
+^^^^^^^^^^^^^^^^^
+
+MN3 at 0.15 x 8 um has the smallest spread of current from slow to tt (about 8), but its gate
+couples out to mem like a second feedback capacitor. The kick fell to -0.15 V and q rose to
+3.04 fC at tt.
+
+Diode-connected limiter
+^^^^^^^^^^^^^^^^^^^^^^^
+
+An nMOS with gate and drain on mem, in series with MN3, slows the reset as mem nears the trip.
+At tt it gave 1.40 fC (0.3 x 0.5 um) and 1.58 fC (0.6 x 0.5 um), but the out-high time grew to
+357 and 264 ns, because inverter 1 switches slowly with mem only 25 mV below its trip. At slow the
+neuron did not complete seven membrane cycles. The limiter stops where it carries the input current, and
+that level follows the nMOS threshold (high at ss and 0 C), whereas the trip of inverter 1 follows
+the ratio of nMOS to pMOS and stays between 0.14 and 0.18 V. At slow the present inverter 1 carries about
+30 pA at its trip, 50 times less than the code 15 current, so no limiter that holds mem near the
+trip can sink that current there.
+
+Weak inverter 2 pull-up
+^^^^^^^^^^^^^^^^^^^^^^^
+
+An mp2 of 0.15 x 0.25 or 0.15 x 1 um limits the reset through the displacement current of Cf.
+At tt it left q at 2.24 to 2.27 fC, and at slow the neuron did not complete seven membrane cycles.
+
+Reset to outb
+^^^^^^^^^^^^^
+
+A reset path ending on outb instead of vss stops at the self-bias point of inverter 1, which is
+its trip. It was not run. At code 0 outb sits at vddn, so the off path would carry the leakage of
+the enable stack into mem instead of out of it, and at slow mn1 must carry the code 15 current
+with mem near its trip, which holds out high.
+
+Wider inverter 1
+^^^^^^^^^^^^^^^^
+
+An mp1 of 0.45 um gave the shortest out-high time at slow (603 ns) and 2.55 fC at tt. The
+candidate takes 0.30 um as the compromise.
+
+Load on outb
+^^^^^^^^^^^^
+
+Most of the outb load is the level shifter input pair (two nMOS of 0.3 x 1 um). The outb rise after
+the reset at slow sets most of the out-high time, so a smaller outb input in the level shifter
+would shorten it more than any change in the core.
+
+Synaptic DAC
+------------
+
+The synaptic DAC is a binary-weighted pMOS mirror. A reference diode of 10 units carries the 1 nA
+iref, and 1, 2, 4 and 8 output units source the bits into mem. Each bit is switched at the common
+source of its units by two minimum nMOS in series, gated by w[i] at vddl levels. Every unit is
+0.30 x 0.95 um and every device is its own instance. Adjacent units share one drain diffusion, so
+each of a pair is given half of the drain area and perimeter. The reference diode has five such
+pairs and the output units seven, and the bit 0 unit has a drain of its own.
+
+The unit size is set by four limits. The width sets the capacitance and the code 0 leakage at mem,
+because both are drain-side quantities that run along the gate edge. The ratio W/L sets the iref
+pin voltage at slow, which must stay at or above 50 mV. The area W x L sets the mismatch at code 8,
+which may take 8 % (1 sigma) of the 15 % that the specification allows for the rate. The length
+does not change the capacitance at mem.
+
+Capacitance at mem
+~~~~~~~~~~~~~~~~~~
+
+The DAC testbench biases mem at 0.1 V from a source with a 1 V AC component and reads
+C = imag(I) / (2 pi f) at 1 MHz. The capacitance is the same at code 15 and code 0 within 0.1 aF,
+because it comes from the drain junctions and the gate-to-drain overlap, not from the channel. The
+wire load cw_dac_mem (1 fF) is placed at the top level and is not part of these figures.
+
+With the previous unit (0.53 x 2.45 um, separate drains) the testbench read 6.64 fF at tt. Runs
+with the drain area and perimeter of the output units set to zero split it as follows.
+
+===========================================  ========
+part of the capacitance at mem (tt)          fF
+===========================================  ========
+gate edge (overlap and gate-edge junction)   3.92
+drain junction area                          2.14
+drain junction perimeter                     0.58
+===========================================  ========
+
+The gate-edge part is 0.49 fF per um of unit width. With shared drains, the capacitance at mem is
+close to 15 x 0.65 fF per um of width.
+
+The iref pin capacitance is read in the same way. The sink capacitor is raised to 1 F, so its node
+is an AC ground, and vprobe (0 V in series with the pin) drives iref. It fell from 78.3 fF to
+20.5 fF at tt with the new unit, which shortens the internal time constant of iref to about 0.65 us
+(the 1 pF of the testbench sink still dominates the settling there).
+
+Design failures
+~~~~~~~~~~~~~~~
+
+Capacitance target of 2.5 fF
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A capacitance at mem of 2.5 fF or less at tt is not met. The chosen unit gives 3.03 fF. At the
+iref limit the length must shrink with the width, and at widths below 0.5 um faster than the width,
+because the narrow pMOS carries less current per square. The capacitance scales with W and the
+mismatch with roughly 1/W, so their product stays between 21 and 24 fF % at slow. A capacitance of
+2.5 fF needs units near 0.24 um wide, which miss both the iref limit and the mismatch limit (first
+row below).
+
+The sizes below were run with the DAC testbench at slow (ss, 0.30 V, 0 C), with shared drains.
+
+============  ==========  ===========================  ==========================
+unit (um)     iref, slow  sigma at code 8, slow        capacitance at mem, slow
+============  ==========  ===========================  ==========================
+0.24 x 0.60   48.9 mV     9.4 %                        2.51 fF
+0.26 x 0.70   50.5 mV     8.4 %                        2.71 fF
+0.28 x 0.80   51.8 mV     7.6 %                        2.91 fF
+0.30 x 0.95   51.9 mV     6.8 %                        3.11 fF
+0.36 x 1.30   53.1 mV     5.4 %                        3.70 fF
+============  ==========  ===========================  ==========================
+
+The 0.28 x 0.80 um unit was rejected, because a run of 200 seeds (1 to 200) of code 8 at slow with
+the kit's mismatch models gave 7.99 %. The same run gave 7.12 % at slow and 6.34 % at tt for the
+chosen unit.
+
+A run with the well of all units tied to iref instead of vddn, with the well junction to the
+substrate left out, held iref at 61.8 mV at slow with 0.20 x 2.0 um units and read 2.18 fF at mem.
+The forward body bias raises the current per square. It was not taken, because it needs a separate
+n-well on iref whose junction to the substrate, capacitance and leakage included, is not in the
+kit's MOS model and would load iref.
+
+Source bleeders with short units
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The previous unit had a minimum nMOS held off (a source bleeder) on the common source of each bit,
+which parks the sources of an open bit near 0 V at fast. With 0.28 x 0.80 um units the bleeders
+gave -15.0 pA at code 0, mem 0.25 V and fast, because the short units conduct backwards from mem
+into the parked sources once mem is above them. Without the bleeders the sources float (0.20 V at
+fast and 0.12 V at tt with mem at 0.1 V) and the worst code 0 leakage from mem 0 to 0.25 V is
+8.7 pA at fast, at mem 0 V. The bleeders were removed. This also removes the 74 pW that the switch
+stacks drew into them at code 0 and fast with the previous unit.
+
+Code 0 leakage at fast
+^^^^^^^^^^^^^^^^^^^^^^
+
+The first cut (units of 1.5 x 3 um, no bleeders) leaked 41 pA into mem at code 0 and mem 0 V at
+fast. Its leakage had three parts of similar size at the drain side of each unit: the channel
+current from the floating unit source, the gate-edge component of the drain junction, and the
+gate-to-drain overlap tunnelling from iref. The last two scale with W and not with L, and the
+junction area and sidewall parts are below 0.3 fA a unit. The narrow units cut all three, so the
+leakage now meets 10 pA over mem 0 to 0.25 V without bleeders. At mem -0.1 V it is 10.2 pA at
+fast.
+
+Mismatch estimate
+^^^^^^^^^^^^^^^^^
+
+The testbench estimates the code 8 mismatch from gm/Id of the units and the kit's mismatch
+coefficients: the threshold (2.2 mV um), the mobility (0.33 % um) and the width (4 nm). The
+threshold term is 99 % of the total at the chosen unit. The estimate read 6.86 % at slow and
+6.15 % at tt, against 7.12 % and 6.34 % from the 200-seed runs, so it reads 3 to 4 % low.
+
+Testbench pitfalls
+^^^^^^^^^^^^^^^^^^
+
+- A vector made with ``let`` after an analysis lives in that analysis's plot and is gone after
+  the next ``op``. Every vector is therefore declared before the first analysis.
+- The PSP model reports its operating-point currents with source and drain swapped once the drain
+  terminal sits above the source in a pMOS. Above the floating source, the part of the current at
+  the mem side is read from the source-side outputs (``isb``, ``igs``), and the channel current
+  changes sign.
+- The AC magnitudes of vmem and vprobe are parameters, so only one of them is driven in each AC
+  analysis. With both driven, the overlap capacitance from mem to iref would enter both figures.
+
+Testbench figures
+~~~~~~~~~~~~~~~~~
+
+The DAC testbench drives iref from 1 nA in parallel with 5 GOhm and 1 pF, drives w[3:0] from kit
+inverters on their own vddl source and holds mem at a fixed voltage. Codes are read at mem 0.1 V.
+The figures below are from the DAC testbench at tt, slow and fast with the chosen unit.
+
+=======================  ========  ========  ========  ==========================================
+figure                   tt        slow      fast      meaning
+=======================  ========  ========  ========  ==========================================
+lsb_pa                   104.6     100.9     146.9     code 1 current
+iref_mv                  192.2     51.9      356.6     iref pin voltage
+min_step_pct             7.14      7.15      7.11      smallest rise from one code to the next
+i_c15_pa                 1563      1512      2099      code 15 current
+i15_dev_pct              0.67      0.36      5.10      code 15 against 15 LSB, worst of three
+                                                       mem voltages
+i15_mem_dev_pct          2.16      1.53      3.56      spread of code 15 over mem 0 V to
+                                                       i15_memtop_mv
+i15_memtop_mv            250       200       300       top of that sweep, 0.3 V or vddn - 0.1 V
+gm_over_id               31.25     34.90     26.64     of the units at code 8 (1/V)
+sigma_code8_pct          6.15      6.86      5.25      code 8 mismatch estimate (1 sigma)
+i_c0_pa                  0.38      -0.03     7.37      code 0 at mem 0.1 V
+leak_c0_mem0_pa          0.53      0.03      8.72      code 0 at mem 0 V
+leak_c0_mem150_pa        0.19      -0.06     6.66      code 0 at mem 0.15 V
+leak_c0_mem020_pa        0.00      -0.09     5.69      code 0 at mem 0.2 V
+leak_c0_worst_pa         0.53      0.13      8.72      largest magnitude over mem 0 to 0.25 V
+leak_c0_memneg100_pa     0.66      0.06      10.20     code 0 at mem -0.1 V
+unit_channel_mem0_fa     13.55     0.75      208.3     one bit 3 unit at mem 0 V, into mem
+unit_junction_mem0_fa    2.01      0.06      186.2
+unit_gate_mem0_fa        18.41     1.22      169.4
+c_mem_c15_ff             3.03      3.11      2.93      capacitance at mem, code 15, 1 MHz
+c_mem_c0_ff              3.03      3.11      2.93      the same at code 0
+c_iref_ff                20.50     19.79     21.59     capacitance at iref, code 15, 1 MHz
+c_iref_c0_ff             19.55     18.88     20.62     the same at code 0
+=======================  ========  ========  ========  ==========================================
+
+Every code step rises, code 15 is within 10 % of 15 LSB and the LSB is within 10 % of 100 pA at
+tt and slow. The code 8 mismatch is below 8 % at tt and slow, and the code 0 leakage meets 10 pA
+from mem 0 to 0.25 V at fast. The capacitance at mem misses its 2.5 fF target. The LSB at fast is
+1.47 times 100 pA, just below the 1.5 to 2 times that the Capspyk architecture (section Budgets)
+expects. The crossings of the corners were not run with this testbench.
+
+Level shifter
+-------------
+
+Design
+~~~~~~
+
+The level shifter (capspyk_ls) is a Wilson current mirror on vddl. A stack of two long nMOS gated by out
+pulls the mirror node down, xmp3 then charges the level node at twice the stack current (xmp1 is twice
+xmp2), and a stack gated by outb discharges it. Two inverters on vddl restore the level node and drive
+spike. In both static states the mirror carries no current beyond leakage, because the loop ends once
+the level node has settled.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - failure
+     - cause
+     - fix
+   * - No spike at slow with the stand-in driver of nMOS W 0.3 L 0.13 and pMOS W 0.6 L 0.13
+     - Both devices carry well under 1 nA at ss, 0 C and 0.30 V, so out barely moved within a pulse.
+     - The driver was resized to nMOS W 0.6 L 0.5 and pMOS W 4 L 0.25. The pMOS rise stays near
+       120 ns at slow at any width, because its own drain junction grows with its current.
+   * - Standby at fast of 2.9 nA with a stack of two L 2 devices
+     - The mirror loop returns the stack leakage through xmp3, so the leakage was drawn twice.
+     - The stack is now two L 3 devices, and xmp6 (an off pMOS) supplies most of the stack leakage
+       at fast, which is negligible at slow.
+   * - Level node slow to charge at slow
+     - The gate of an L 0.5 pMOS in the first inverter and a wide outb stack loaded it with about 3 fF.
+     - The first inverter is minimum size and xmp1 is twice xmp2.
+   * - Input capacitance of 7 to 12 fF with L 4 input devices
+     - The gate area of the out stack.
+     - L 3 devices, which keep most of the on to off ratio.
+
+Results
+~~~~~~~
+
+Figures of the last runs of the level shifter testbench (ls). The corner ss, 0 C, vddn 0.30 V and
+vddl 1.32 V was run once by editing the vddl parameter in a copy of the slow run deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+     - ss, vddl 1.32 V
+   * - delay_rise_ns
+     - 26.6
+     - not valid
+     - 10.6
+     - not valid
+   * - delay_fall_ns
+     - 14.3
+     - not valid
+     - 5.8
+     - not valid
+   * - delay_held_ns
+     - 24.0
+     - 213
+     - 10.6
+     - 216
+   * - edge_rise_ns
+     - 0.79
+     - 3.3
+     - 0.62
+     - 2.8
+   * - edge_fall_ns
+     - 0.25
+     - 1.9
+     - 0.13
+     - 1.6
+   * - pulses (4 expected)
+     - 4
+     - 2
+     - 4
+     - 2
+   * - spike_high_pct
+     - 100
+     - not valid
+     - 100
+     - not valid
+   * - i_standby_na
+     - 0.073
+     - 0.072
+     - 1.50
+     - 0.073
+   * - i_high_na
+     - 0.23
+     - 0.061
+     - 9.9
+     - 0.073
+   * - q_spike_fc
+     - 32.7
+     - not valid
+     - 57.8
+     - not valid
+   * - c_in_ff
+     - 5.5
+     - 1.7
+     - 8.7
+     - 1.7
+   * - meas_failed
+     - 0
+     - 4
+     - 0
+     - 4
+
+delay_held_ns is the rising delay of a pulse on out that is held high. At slow the level shifter
+answers about 210 ns after out crosses vddn/2, of which about 60 ns is the rest of the driver's rise.
+The train of 150 ns pulses is therefore too short at slow, two of the four pulses are missed, and the
+train figures at slow are not valid (meas_failed is not zero). The delay target of 150 ns at slow is
+not met. A stack of two L 2 devices with xmp1 three times xmp2 met it (150 ns held, four pulses)
+but drew 3.2 nA in standby at fast. The on to off ratio of the input stack (slow on at 0.30 V against
+fast off) is near 8 at every length that keeps the out load small, so speed at slow and standby at
+fast cannot both be met with the input charge that this topology needs.
+
+The charge per spike at typical (33 fC) is mostly crowbar current of the first inverter while the
+level node ramps. The input capacitance is the charge drawn from out over a rising edge and includes
+the Miller charge of the mirror node. It is larger at fast because the long input devices invert.
