@@ -18,6 +18,7 @@ EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
 CODE0_SHARE = 0.05
 CODE0_MIN_CYCLES = 2
+FUNCTION_WINDOW = 20e-6
 REFERENCE_SUPPLY = 0.350
 SUPPLY_FILE = re.compile(r"wave_v(\d+(?:\.\d+)?)\.txt")
 ASSIGNMENT = re.compile(r"\s*([\w.]+)\s*=\s*(\S+)\s*")
@@ -50,11 +51,16 @@ class Wave:
     def end(self):
         return self.time[-1]
 
-    def since(self, t0):
-        keep = self.time >= t0
-        if np.count_nonzero(keep) < 2:
-            raise MeasureError(f"{self.source}: fewer than 2 samples from t0 = {t0:g} s on")
-        return Wave(self.source, {name: values[keep] for name, values in self.columns.items()})
+    def since(self, t0, t1=None):
+        # both ends of the window are interpolated, because a quiet stretch can hold no sample
+        time = self.time
+        t1 = time[-1] if t1 is None else min(t1, time[-1])
+        inside = (time > t0) & (time < t1)
+        if t1 <= t0:
+            raise MeasureError(f"{self.source}: no data from t0 = {t0:g} s on")
+        points = np.concatenate(([t0], time[inside], [t1]))
+        return Wave(self.source, {name: (points if name == "time" else np.interp(points, time, values))
+                                  for name, values in self.columns.items()})
 
 
 @dataclass
@@ -149,11 +155,13 @@ def read_window(directory, key="t0"):
     return entries[key]
 
 
-def load_run(path, t0):
+def load_run(path, t0, length=None):
     wave = read_wave(path)
     if t0 >= wave.end:
         raise MeasureError(f"{path}: t0 = {t0:g} s is past the end of the data ({wave.end:g} s)")
-    window = wave.since(t0)
+    if length is not None and t0 + length > wave.end:
+        raise MeasureError(f"{path}: the data ends at {wave.end:g} s, before the window of {length:g} s from t0 = {t0:g} s")
+    window = wave.since(t0, None if length is None else t0 + length)
     check_settled(window)
     return window
 
@@ -409,7 +417,7 @@ def code0_rate(wave, cycles, rate1):
 
 def measure_function(directory):
     # the row counts good cycles in a fixed window, so a slow neuron reads low rather than failing
-    wave = load_run(directory / "wave.txt", read_window(directory))
+    wave = load_run(directory / "wave.txt", read_window(directory), FUNCTION_WINDOW)
     cycles = cycle_times(wave)
     spikes = check_spikes(wave, cycles)
     figures = {"good_spikes": spikes.good, "cycles": max(len(cycles) - 1, 0)}

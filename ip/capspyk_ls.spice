@@ -5,8 +5,8 @@
 * input stacks
 xmn1a mirror out tail vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, best slow-on to fast-off ratio
 xmn1b tail out vss vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked, area kept low for the out load
-xmn2a level outb foot vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ wide, its leakage counts only mid-spike
-xmn2b foot outb vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ stacked like the out side
+xmn2a level outb foot vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, most of the load on outb
+xmn2b foot outb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked like the out side
 
 * wilson mirror
 xmp1 diode diode vddl vddl sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice xmp2, level charges at twice the input current

@@ -96,24 +96,26 @@ def write_codes(directory, rate1=100e3, rates=None, spread=None, options=None, c
 # regular train
 
 def test_function_regular_train(tmp_path):
-    figures = run("function", bench_dir(tmp_path, regular(1e-6, 12)))
+    # cycles every 1 us from 1.3 us on, so the 20 us window from 1 us holds 19 whole cycles
+    figures = run("function", bench_dir(tmp_path, regular(1e-6, 22)))
     assert figures["rate_khz"] == pytest.approx(1000, rel=1e-6)
     assert figures["irregularity_pct"] == pytest.approx(0, abs=1e-6)
-    assert figures["good_spikes"] == 11
+    assert figures["good_spikes"] == 19
 
 
 def test_function_irregular_train(tmp_path):
-    figures = run("function", bench_dir(tmp_path, alternating(1e-6, 9, 0.03)))
-    assert figures["irregularity_pct"] == pytest.approx(6, rel=1e-6)
-    assert figures["rate_khz"] == pytest.approx(1000, rel=1e-6)
+    # the window holds 19 intervals: 10 of 0.97 us and 9 of 1.03 us
+    figures = run("function", bench_dir(tmp_path, alternating(1e-6, 24, 0.03)))
+    mean = (10 * 0.97 + 9 * 1.03) / 19
+    assert figures["irregularity_pct"] == pytest.approx(0.06 / mean * 100, rel=1e-6)
+    assert figures["rate_khz"] == pytest.approx(1000 / mean, rel=1e-6)
 
 
 def test_columns_in_any_order(tmp_path):
     columns = regular(1e-6, 12)
     order = ["spike", "iref", "vddl", "time", "out", "ivddl", "mem", "vddn", "ivddn"]
-    figures = run("function", bench_dir(tmp_path, columns, order=order))
-    assert figures["rate_khz"] == pytest.approx(1000, rel=1e-6)
-    assert figures["good_spikes"] == 11
+    figures = run("mismatch", bench_dir(tmp_path, columns, order=order))
+    assert figures["rate8_khz"] == pytest.approx(1000, rel=1e-6)
 
 
 def test_active_edges_energy_and_power(tmp_path):
@@ -326,19 +328,19 @@ def test_unsettled_iref(tmp_path):
     columns = regular(1e-6, 12)
     columns["iref"] = 1e-9 * (1 - 0.1 * np.exp(-columns["time"] / 40e-6))
     with pytest.raises(MeasureError, match="iref not settled"):
-        run("function", bench_dir(tmp_path, columns))
+        run("mismatch", bench_dir(tmp_path, columns))
 
 
 def test_iref_within_one_percent_passes(tmp_path):
     columns = regular(1e-6, 12)
     columns["iref"] = 1e-9 * (1 - 0.008 * np.exp(-columns["time"] / 40e-6))
-    assert run("function", bench_dir(tmp_path, columns))["good_spikes"] == 11
+    assert run("mismatch", bench_dir(tmp_path, columns))["rate8_khz"] == pytest.approx(1000, rel=1e-6)
 
 
 def test_negative_iref(tmp_path):
     columns = regular(1e-6, 12, iref=-1e-9)
     with pytest.raises(MeasureError, match="positive current"):
-        run("function", bench_dir(tmp_path, columns))
+        run("mismatch", bench_dir(tmp_path, columns))
 
 
 def test_too_few_intervals(tmp_path):
@@ -347,9 +349,15 @@ def test_too_few_intervals(tmp_path):
 
 
 def test_function_counts_a_slow_neuron_low(tmp_path):
-    figures = run("function", bench_dir(tmp_path, regular(1e-6, 6)))
-    assert figures["good_spikes"] == 5
+    # five cycles 4 us apart fall in the 20 us window, so four whole cycles count
+    figures = run("function", bench_dir(tmp_path, regular(4e-6, 6, end=25e-6)))
+    assert figures["good_spikes"] == 4
     assert "rate_khz" not in figures
+
+
+def test_function_window_needs_20_us(tmp_path):
+    with pytest.raises(MeasureError, match="before the window"):
+        run("function", bench_dir(tmp_path, regular(1e-6, 12)))
 
 
 def test_too_few_intervals_in_ngspice_case(tmp_path):
@@ -411,7 +419,7 @@ def case_dir(tmp_path, name, window="t0 = 0\n"):
 ])
 def test_broken_wave(tmp_path, name, message):
     with pytest.raises(MeasureError, match=message):
-        run("function", case_dir(tmp_path, name))
+        run("mismatch", case_dir(tmp_path, name))
 
 
 @pytest.mark.parametrize("name, message", [
@@ -447,10 +455,10 @@ def test_missing_current_column(tmp_path):
 # command line
 
 def test_main_prints_figures(tmp_path, capsys):
-    assert measure.main(["function", str(bench_dir(tmp_path, regular(1e-6, 12)))]) == 0
+    assert measure.main(["function", str(bench_dir(tmp_path, regular(1e-6, 22)))]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert list(printed) == ["good_spikes", "cycles", "rate_khz", "irregularity_pct"]
-    assert printed["good_spikes"] == "11"
+    assert printed["good_spikes"] == "19"
     assert float(printed["rate_khz"]) == pytest.approx(1000, rel=1e-6)
     assert float(printed["irregularity_pct"]) == pytest.approx(0, abs=1e-6)
 
