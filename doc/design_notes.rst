@@ -18,12 +18,12 @@ pulls mem down to vss in a few ns, far faster than inverter 1 can follow, and me
 0 V until outb rises and out falls. A cycle therefore moves Cf x vddn plus Ctot x Vup, where Vup is
 the trip point (about 0.17 V at tt) and Ctot all the capacitance at mem. The fix so far is the
 smallest legal MIM (1.15 x 1.15 um, 2.2 fF), minimum gates on mem and the narrow DAC units below.
-The whole circuit still moves about 2.1 fC a cycle at tt (codes bench, rate15_mhz 0.67), so the
+The whole circuit still moves about 2.1 fC a cycle at tt (codes bench, rate15_mhz 0.683), so the
 rate at code 15 misses the specification's 1 MHz at typical. It stays listed as unmet.
 
 Three attempts are recorded for this row. The first core gave 0.73 MHz at 1.5 nA in the core
 bench. The second (the present core, with the narrow DAC) gives 0.670 MHz in the whole circuit
-(codes bench, tt). The third was a search over the core in the core_next bench at tt, slow and fast
+(codes bench, tt), and 0.683 MHz with the lighter level shifter input described below. The third was a search over the core in the core_next bench at tt, slow and fast
 with 4.3 fF of DAC and wire load on mem, summarised below. No variant with the reset to vss moved
 less than 2.2 fC a cycle at tt, because the clamp and not the reset current sets the charge. The
 candidate of that search (inverter 1 with an nMOS of 0.15 x 2 um and a pMOS of 0.30 x 0.25 um)
@@ -58,7 +58,7 @@ Inverter 1 leakage at fast
 At code 0 the core draws about 6.5 nA from vddn at fast (core_next bench, test current 0), most of
 it the off current of the L 0.5 um nMOS of inverter 1 (the reverse short-channel effect that makes
 it strong at slow also makes it leaky at fast) and of the forward-biased MP2. The idle bench at
-fast reads 3.24 nW from vddn. It is open with the standby row.
+fast reads 3.18 nW from vddn. It is open with the standby row.
 
 Whole-circuit benches
 ---------------------
@@ -106,8 +106,8 @@ Standby with the load buffer on vddl
 The locked corners name vddl the supply of the level shifter and the buffer, so the benches feed
 sg13g2_buf_1 from vddl and count it. Its standby at fast is 3.6 nA at 1.32 V (devices bench,
 buf1_standby_pa), which is 4.75 nW. The 1 nA of iref at 0.40 V adds 0.40 nW, so the row's 5 nW is
-exceeded before any device of the IP draws current. Attempt 1 is the present circuit: 9.97 nW at
-fast (idle bench), of which vddl carries 6.73 nW (buffer and level shifter) and vddn 3.24 nW. The
+exceeded before any device of the IP draws current. Attempt 1 is the present circuit: 9.91 nW at
+fast (idle bench), of which vddl carries 6.73 nW (buffer and level shifter) and vddn 3.18 nW. The
 row stays unmet with this figure.
 
 Search for a lower charge per cycle
@@ -172,6 +172,13 @@ Load on outb
 Most of the outb load is the level shifter input pair (two nMOS of 0.3 x 1 um). The outb rise after
 the reset at slow sets most of the out-high time, so a smaller outb input in the level shifter
 would shorten it more than any change in the core.
+
+The input pair of the level shifter on outb was then halved to 0.15 x 1 um. In the span bench this
+raised the span at slow from 7.50 to 7.82 and the code 15 rate at tt from 0.670 to 0.683 MHz, with
+no pulse error at any corner. With the candidate inverter 1 as well, the span at slow read 9.10
+and the code 15 rate at tt 0.646 MHz (span bench, tt, slow and fast). The candidate is kept as
+ip/capspyk_core_next.spice with its bench benches/core_next.sp, and is not in the IP, because it
+trades the rate at typical for the span at slow and meets neither row.
 
 Synaptic DAC
 ------------
@@ -458,3 +465,14 @@ fast cannot both be met with the input charge that this topology needs.
 The charge per spike at typical (33 fC) is mostly crowbar current of the first inverter while the
 level node ramps. The input capacitance is the charge drawn from out over a rising edge and includes
 the Miller charge of the mirror node. It is larger at fast because the long input devices invert.
+
+Lighter outb input
+~~~~~~~~~~~~~~~~~~
+
+The input pair on outb was halved to 0.15 x 1 um after the whole-circuit runs, because the rise
+of outb after the reset sets most of the out-high time at slow and the pair was most of its load.
+The level shifter bench then gave a rising delay of 25.8 ns and a falling delay of 19.9 ns at tt,
+edges of 0.70 ns and 0.30 ns, and a standby of 0.073 nA. At fast it gave 10.2 ns and 7.0 ns,
+0.60 ns and 0.13 ns, and 1.50 nA. At slow the 150 ns pulses of its train are still too short for
+the level shifter, its measures find nothing and the bench stops, as in the figures above; the
+whole circuit at slow gives one full pulse per cycle (codes bench, pulse_errors 0).

@@ -143,5 +143,5 @@ off column bounds a stack from above.
 
 The overhead window assumes that a cycle moves Cf x vddn. The whole circuit moves about three
 times that (2.1 fC at tt), because the reset clamps mem at vss before inverter 1 switches, and its
-out-high time at slow is 1.06 us (codes bench, overhead15_ns) against the 220 ns budgeted. Both
-parts of the window miss, and the span at slow reads 7.50. The design notes keep the causes.
+out-high time at slow is 0.92 us (codes bench, overhead15_ns) against the 220 ns budgeted. Both
+parts of the window miss, and the span at slow reads 7.82. The design notes keep the causes.

@@ -27,20 +27,20 @@ The verdict is SIGNOFF OPEN, and every row that is not met stands in `signoff/pe
 |---|---|---|---|---|---|---|
 | function_typ | 7 good spikes | at least 5 | function | tt | schematic | met |
 | function | 4 good spikes | at least 5 | function | slow (tt 7, fast 9) | schematic | not met |
-| regular | 0.94 % | at most 5 % | codes | slow, worst | schematic | met |
+| regular | 1.65 % | at most 5 % | codes | slow, worst | schematic | met |
 | one_pulse | 0 pulse errors | 0 | codes | every corner | schematic | met |
 | pulse_high | 100.1 % of vddl | at least 90 % | codes | slow, worst | schematic | met |
 | pulse_low | below 0.001 % of vddl | at most 10 % | codes | fast, worst | schematic | met |
-| rate15_typ | 0.670 MHz | 1 to 3 MHz | codes | tt | schematic | not met |
-| rate15 | 0.333 to 0.931 MHz | 0.3 to 6 MHz | codes | slow to fast | schematic | met |
-| rises | 3.96 % | at least 1 % | codes | slow, worst | schematic | met |
-| span | 7.50 | at least 10 | codes | slow (tt 13.1, fast 14.0) | schematic | not met |
+| rate15_typ | 0.683 MHz | 1 to 3 MHz | codes | tt | schematic | not met |
+| rate15 | 0.358 to 0.947 MHz | 0.3 to 6 MHz | codes | slow to fast | schematic | met |
+| rises | 4.10 % | at least 1 % | codes | slow, worst | schematic | met |
+| span | 7.82 | at least 10 | codes | slow (fast 14.2) | schematic | not met |
 | code0 | 0 % | at most 5 % | codes | every corner | schematic | met |
-| energy | 3.65 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | schematic | met |
+| energy | 3.44 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | schematic | met |
 | standby | 9.91 nW | at most 5 nW | idle | fast | schematic | not met, out of reach |
-| power | 45.9 nW | at most 150 nW | active | tt | schematic | met |
-| mismatch | 7.46 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | schematic with mismatch | met |
-| supply | 9.57 % | at most 30 % | supply | tt | schematic | met |
+| power | 47.0 nW | at most 150 nW | active | tt | schematic | met |
+| mismatch | 7.49 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | schematic with mismatch | met |
+| supply | 10.3 % | at most 30 % | supply | tt | schematic | met |
 | startup | 1.33 us | at most 50 us | startup | slow, worst | schematic | met |
 | model | not measured | at most 10 % | model | | | not built |
 
