@@ -180,6 +180,27 @@ and the code 15 rate at tt 0.646 MHz (span bench, tt, slow and fast). The candid
 ip/capspyk_core_next.spice with its bench benches/core_next.sp, and is not in the IP, because it
 trades the rate at typical for the span at slow and meets neither row.
 
+Crossings
+---------
+
+The crossings that the locked corners do not reach were run once with ``make crossings``
+(capspyk.crossings), which takes the span bench (codes 1 and 15) as signoff writes it at the
+nearest corner and changes the capacitor library, vddn or vddl in a copy. All figures are from the
+schematic.
+
+========================================  =========  ==========  =====  ============
+crossing                                  code 1     code 15     span   pulse errors
+========================================  =========  ==========  =====  ============
+ss, 0 C, 0.30 V, 1.08 V, cap bcs          48.5 kHz   0.378 MHz   7.79   0
+ff, 70 C, 0.40 V, 1.32 V, cap wcs         63.4 kHz   0.891 MHz   14.05  0
+ff, 70 C, 0.30 V, 1.32 V, cap bcs         94.3 kHz   1.245 MHz   13.20  0
+ss, 0 C, 0.30 V, 1.32 V, cap wcs          45.7 kHz   0.360 MHz   7.88   0
+========================================  =========  ==========  =====  ============
+
+The smaller Cf at ss raises both rates by about the same share, so the span stays near its value
+at the slow corner (7.82) and misses 10 for the same reason. The larger Cf at ff lowers the code 15
+rate from 0.947 to 0.891 MHz. The mismatch run at fast and code 1 has not been run yet.
+
 Synaptic DAC
 ------------
 

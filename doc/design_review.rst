@@ -61,8 +61,8 @@ crossings, layout, model), the step is named.
        corner.
      - low
      - Crossing added.
-     - ls bench at ss, 0 C, vddn 0.30 V and vddl 1.32 V, run once (doc/design_notes.rst); the
-       whole-IP crossing in the corners step
+     - make crossings at ss, 0 C, vddn 0.30 V and vddl 1.32 V (span 7.88, no pulse error; design
+       notes, section Crossings)
    * - S1
      - Code 0 at fast: with the buffer on a third source, the standby row reads about 3.4 nW and
        passes while vddl, which the corners define as the supply of the level shifter and the
@@ -75,5 +75,6 @@ crossings, layout, model), the step is named.
      - The capacitor crossings repeat the sign-off corners (ss with wcs, ff with bcs), so the
        opposite pairs, ss with the smaller Cf and ff with the larger, are never run.
      - medium
-     - The crossings add ss with cap bcs and ff with cap wcs at codes 1 and 15.
-     - crossing runs in the corners step (listed in signoff/pending until run)
+     - The crossings add ss with cap bcs and ff with cap wcs at codes 1 and 15. At ss with the
+       smaller Cf the span reads 7.79, short of 10 as at the slow corner, and is listed.
+     - make crossings (design notes, section Crossings); signoff/pending
