@@ -4,8 +4,8 @@ capspyk core bench
 .include ../ip/capspyk_core.spice
 .include ../ip/capspyk_ls.spice
 
-* test current in place of the dac at code 15, with the dac's estimated drain load
-.param itest=1.5n cdac=1.5f
+* test current in place of the dac at code 15, with the dac's drains and the membrane wire
+.param itest=1.5n cdac=4.3f
 
 vsupply neuron_source 0 {vdd}
 rsupply neuron_source vddn 1

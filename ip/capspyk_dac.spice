@@ -1,7 +1,7 @@
 .subckt capspyk_dac iref w0 w1 w2 w3 mem vddn vss
 
 * reference diode
-xref0 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u  $ unit, w/l holds iref above 50 mv at slow
+xref0 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u  $ unit, w/l holds iref above 50 mv at slow (budget iref window, 52 mv)
 xref1 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u  $ pairs share one drain, half each
 xref2 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u
 xref3 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u
@@ -13,7 +13,7 @@ xref8 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p p
 xref9 iref iref vddn vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u
 
 * bit 0 unit
-xu0a mem iref source0 vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ narrow, since mem capacitance and leakage scale with w
+xu0a mem iref source0 vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ narrow, since mem capacitance and leakage scale with w (budget dac mismatch 6.0 %)
 
 * bit 1 units
 xu1a mem iref source1 vddn sg13_lv_pmos w=0.3u l=0.95u ng=1 ad=0.051p as=0.102p pd=0.64u ps=1.28u  $ one shared drain per pair keeps mem light

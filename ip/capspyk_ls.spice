@@ -3,7 +3,7 @@
 .subckt capspyk_ls out outb spike vddl vss
 
 * input stacks
-xmn1a mirror out tail vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, best slow-on to fast-off ratio
+xmn1a mirror out tail vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, best slow-on to fast-off ratio (budget level shifter table)
 xmn1b tail out vss vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked, area kept low for the out load
 xmn2a level outb foot vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, most of the load on outb
 xmn2b foot outb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked like the out side
