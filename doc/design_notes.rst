@@ -49,8 +49,8 @@ because its own drain junction grows with its current. The rise of out and of ou
 set the out-high time at slow to 1.1 to 1.3 us. The pMOS of both inverters now have their wells on
 vss (forward body bias of vddn), which raises their current 6.9 times at slow, 5.5 times at tt and
 2.5 times at fast in the devices sweep, for about 34 pA of well diode current a minimum device at
-fast. The out-high time at slow fell to about 0.6 us in the core bench with an ideal level shifter
-and to 0.95 us with the real level shifter and 4.3 fF of DAC and wire load on mem (core bench,
+fast. The out-high time at slow fell to about 0.6 us with a behavioural stand-in for the level
+shifter (an exploration deck that is not kept) and to 0.95 us with the real level shifter and 4.3 fF of DAC and wire load on mem (core bench,
 slow).
 
 Inverter 1 leakage at fast
