@@ -31,6 +31,14 @@ xp30 dp30 p30 top top sg13_lv_pmos w={wdev} l={lsweep} ad={jarea} as={jarea} pd=
 vdpoff dpoff 0 {vdd-0.15}
 xpoff dpoff top top top sg13_lv_pmos w={wdev} l={lsweep} ad={jarea} as={jarea} pd={jperim} ps={jperim}
 
+* pmos with the well on vss (forward body bias of vddn), as in the core
+vwellon wellon 0 0
+vwelloff welloff 0 0
+vdpfbb dpfbb 0 {vdd-0.15}
+xpfbb dpfbb 0 top wellon sg13_lv_pmos w={wdev} l={lsweep} ad={jarea} as={jarea} pd={jperim} ps={jperim}
+vdpfbboff dpfbboff 0 {vdd-0.15}
+xpfbboff dpfbboff top top welloff sg13_lv_pmos w={wdev} l={lsweep} ad={jarea} as={jarea} pd={jperim} ps={jperim}
+
 * three minimum nmos in series, gates low, 0.2 v across
 vdstack dstack 0 0.2
 xs1 dstack 0 s1 0 sg13_lv_nmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -64,6 +72,9 @@ foreach tag l013 l025 l05 l1 l2 l8
   let p_25 = i(vdp25)*1e12
   let p_30 = i(vdp30)*1e12
   let p_off = i(vdpoff)*1e12
+  let p_fbb_on = i(vdpfbb)*1e12
+  let p_fbb_off = i(vdpfbboff)*1e12
+  let p_fbb_well = i(vwelloff)*1e12
   echo "n_on_$tag = $&n_on"
   echo "n_off_$tag = $&n_off"
   echo "n_neg_$tag = $&n_neg"
@@ -73,6 +84,9 @@ foreach tag l013 l025 l05 l1 l2 l8
   echo "p_sg25_$tag = $&p_25"
   echo "p_sg30_$tag = $&p_30"
   echo "p_off_$tag = $&p_off"
+  echo "p_fbb_on_$tag = $&p_fbb_on"
+  echo "p_fbb_off_$tag = $&p_fbb_off"
+  echo "p_fbb_well_$tag = $&p_fbb_well"
   let k = k + 1
 end
 let stack = -i(vdstack)*1e12
