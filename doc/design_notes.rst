@@ -47,15 +47,16 @@ An ss pMOS at 0 C carries 1.7 nA per um at a Vsg of 0.30 V (L 0.25 um, the best 
 static pull-up in the 0.30 V domain lifts a few fF by 0.3 V in less than about 120 ns at any width,
 because its own drain junction grows with its current. The rise of out and of outb after the reset
 set the out-high time at slow to 1.1 to 1.3 us. The pMOS of both inverters now have their wells on
-vss (forward body bias of vddn). In the devices bench (p_fbb_on, p_fbb_off and p_fbb_well at
-L 0.25 um) this raises the on current 6.9 times at slow, 5.5 times at tt and 2.5 times at fast, and
-costs about 17 pA of well diode current a minimum device at fast. It also raises the off current at
-fast 20 times, to 3.1 nA a minimum device, which the standby below pays for. The out-high time at slow fell to about 0.6 us with a behavioural stand-in for the level
-shifter (an exploration deck that is not kept) and to 0.95 us with the real level shifter and 4.3 fF of DAC and wire load on mem (core bench,
-slow).
+vss (forward body bias of vddn). In the devices bench (p_fbb_on, p_fbb_off and p_fbb_well at L 0.25
+um) this raises the on current 6.9 times at slow, 5.5 times at tt and 2.5 times at fast, and costs
+about 17 pA of well diode current a minimum device at fast. It also raises the off current at fast
+20 times, to 3.1 nA a minimum device, which the standby below pays for. The out-high time at slow
+fell to about 0.6 us with a behavioural stand-in for the level shifter (an exploration deck that is
+not kept) and to 0.95 us with the real level shifter and 4.3 fF of DAC and wire load on mem (core
+bench, slow).
 
-Inverter 1 leakage at fast
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Core leakage at fast
+~~~~~~~~~~~~~~~~~~~~
 
 At code 0 the core draws about 6.5 nA from vddn at fast (core_next bench, test current 0). The off
 current of MP2 with its forward-biased well and of the L 0.5 um nMOS of inverter 1 (the reverse
