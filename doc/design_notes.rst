@@ -21,13 +21,14 @@ smallest legal MIM (1.15 x 1.15 um, 2.2 fF), minimum gates on mem and the narrow
 The whole circuit still moves about 2.1 fC a cycle at tt (codes bench, rate15_mhz 0.683), so the
 rate at code 15 misses the specification's 1 MHz at typical. It stays listed as unmet.
 
-Three attempts are recorded for this row. The first core gave 0.73 MHz at 1.5 nA in the core
-bench. The second (the present core, with the narrow DAC) gives 0.670 MHz in the whole circuit
-(codes bench, tt), and 0.683 MHz with the lighter level shifter input described below. The third was a search over the core in the core_next bench at tt, slow and fast
-with 4.3 fF of DAC and wire load on mem, summarised below. No variant with the reset to vss moved
-less than 2.2 fC a cycle at tt, because the clamp and not the reset current sets the charge. The
-candidate of that search (inverter 1 with an nMOS of 0.15 x 2 um and a pMOS of 0.30 x 0.25 um)
-shortens the out-high time at slow from 1.1 us to 0.69 us at 5 % of the code 15 rate at tt.
+Three attempts are recorded for this row. The first core gave 0.73 MHz at 1.5 nA in the core bench.
+The second (the present core, with the narrow DAC) gives 0.670 MHz in the whole circuit (codes
+bench, tt), and 0.683 MHz with the lighter level shifter input described below. The third was a
+search over the core in the core_next bench at tt, slow and fast with 4.3 fF of DAC and wire load on
+mem, summarised below. No variant with the reset to vss moved less than 2.2 fC a cycle at tt,
+because the clamp and not the reset current sets the charge. The candidate of that search (inverter
+1 with an nMOS of 0.15 x 2 um and a pMOS of 0.30 x 0.25 um) shortens the out-high time at slow from
+1.1 us to 0.69 us at 5 % of the code 15 rate at tt.
 
 Half-on latch at slow
 ~~~~~~~~~~~~~~~~~~~~~
@@ -124,11 +125,11 @@ the out-high time.
 Reset clamped at 0 V
 ^^^^^^^^^^^^^^^^^^^^
 
-Apart from the long MN3 below, the variants with MN3 to ground gave 2.24 to 2.55 fC at tt, because the charge is set by the
-clamp and not by the reset current. With Vup at 0.17 to 0.21 V and 8 to 9 fF on mem the clamp
-alone costs 1.4 to 1.7 fC. A lower trip (mn1 0.6 x 0.5 or 0.15 x 2, mp1 0.15 x 0.5 or 0.15 x 1)
-lowered Vup by up to 30 mV but added as much gate load, and q stayed at 2.24 to 2.32 fC. MN3 at
-0.15 x 0.5 um gave 2.24 fC at tt and stretched the out-high time at slow to 1.5 us.
+Apart from the long MN3 below, the variants with MN3 to ground gave 2.24 to 2.55 fC at tt, because
+the charge is set by the clamp and not by the reset current. With Vup at 0.17 to 0.21 V and 8 to 9
+fF on mem the clamp alone costs 1.4 to 1.7 fC. A lower trip (mn1 0.6 x 0.5 or 0.15 x 2, mp1 0.15 x
+0.5 or 0.15 x 1) lowered Vup by up to 30 mV but added as much gate load, and q stayed at 2.24 to
+2.32 fC. MN3 at 0.15 x 0.5 um gave 2.24 fC at tt and stretched the out-high time at slow to 1.5 us.
 
 Long reset device
 ^^^^^^^^^^^^^^^^^
@@ -140,14 +141,14 @@ couples out to mem like a second feedback capacitor. The kick fell to -0.15 V an
 Diode-connected limiter
 ^^^^^^^^^^^^^^^^^^^^^^^
 
-An nMOS with gate and drain on mem, in series with MN3, slows the reset as mem nears the trip.
-At tt it gave 1.40 fC (0.3 x 0.5 um) and 1.58 fC (0.6 x 0.5 um), but the out-high time grew to
-357 and 264 ns, because inverter 1 switches slowly with mem only 25 mV below its trip. At slow the
-neuron did not complete seven membrane cycles. The limiter stops where it carries the input current, and
-that level follows the nMOS threshold (high at ss and 0 C), whereas the trip of inverter 1 follows
-the ratio of nMOS to pMOS and stays between 0.14 and 0.18 V. At slow the present inverter 1 carries about
-30 pA at its trip, 50 times less than the code 15 current, so no limiter that holds mem near the
-trip can sink that current there.
+An nMOS with gate and drain on mem, in series with MN3, slows the reset as mem nears the trip. At tt
+it gave 1.40 fC (0.3 x 0.5 um) and 1.58 fC (0.6 x 0.5 um), but the out-high time grew to 357 and 264
+ns, because inverter 1 switches slowly with mem only 25 mV below its trip. At slow the neuron did
+not complete seven membrane cycles. The limiter stops where it carries the input current, and that
+level follows the nMOS threshold (high at ss and 0 C), whereas the trip of inverter 1 follows the
+ratio of nMOS to pMOS and stays between 0.14 and 0.18 V. At slow the present inverter 1 carries
+about 30 pA at its trip, 50 times less than the code 15 current, so no limiter that holds mem near
+the trip can sink that current there.
 
 Weak inverter 2 pull-up
 ^^^^^^^^^^^^^^^^^^^^^^^
@@ -372,11 +373,11 @@ Level shifter
 Design
 ~~~~~~
 
-The level shifter (capspyk_ls) is a Wilson current mirror on vddl. A stack of two long nMOS gated by out
-pulls the mirror node down, xmp3 then charges the level node at twice the stack current (xmp1 is twice
-xmp2), and a stack gated by outb discharges it. Two inverters on vddl restore the level node and drive
-spike. In both static states the mirror carries no current beyond leakage, because the loop ends once
-the level node has settled.
+The level shifter (capspyk_ls) is a Wilson current mirror on vddl. A stack of two long nMOS gated by
+out pulls the mirror node down, xmp3 then charges the level node at twice the stack current (xmp1 is
+twice xmp2), and a stack gated by outb discharges it. Two inverters on vddl restore the level node
+and drive spike. In both static states the mirror carries no current beyond leakage, because the
+loop ends once the level node has settled.
 
 Failures met
 ~~~~~~~~~~~~
@@ -478,13 +479,13 @@ vddl 1.32 V was run once by editing the vddl parameter in a copy of the slow run
      - 4
 
 delay_held_ns is the rising delay of a pulse on out that is held high. At slow the level shifter
-answers about 210 ns after out crosses vddn/2, of which about 60 ns is the rest of the driver's rise.
-The train of 150 ns pulses is therefore too short at slow, two of the four pulses are missed, and the
-train figures at slow are not valid (meas_failed is not zero). The delay target of 150 ns at slow is
-not met. A stack of two L 2 devices with xmp1 three times xmp2 met it (150 ns held, four pulses)
-but drew 3.2 nA in standby at fast. The on to off ratio of the input stack (slow on at 0.30 V against
-fast off) is near 8 at every length that keeps the out load small, so speed at slow and standby at
-fast cannot both be met with the input charge that this topology needs.
+answers about 210 ns after out crosses vddn/2, of which about 60 ns is the rest of the driver's
+rise. The train of 150 ns pulses is therefore too short at slow, two of the four pulses are missed,
+and the train figures at slow are not valid (meas_failed is not zero). The delay target of 150 ns at
+slow is not met. A stack of two L 2 devices with xmp1 three times xmp2 met it (150 ns held, four
+pulses) but drew 3.2 nA in standby at fast. The on to off ratio of the input stack (slow on at 0.30
+V against fast off) is near 8 at every length that keeps the out load small, so speed at slow and
+standby at fast cannot both be met with the input charge that this topology needs.
 
 The charge per spike at typical (33 fC) is mostly crowbar current of the first inverter while the
 level node ramps. The input capacitance is the charge drawn from out over a rising edge and includes
