@@ -1,9 +1,3 @@
-"""Crossings of the specification's ranges that the locked corners do not reach.
-
-signoff writes the deck of the span bench at the nearest locked corner; the model libraries,
-temperature and supplies are then changed in a copy, which ngspice runs in a folder of its own.
-"""
-
 import re
 import subprocess
 import sys
@@ -30,7 +24,8 @@ class CrossingError(Exception):
 
 
 def base_deck(corner):
-    # one signoff run a corner writes the deck that the crossings from that corner change
+    # signoff writes the deck at the nearest locked corner, once a corner, and each crossing
+    # changes a copy of it, because the locked corners cannot be extended
     if corner in BASES:
         return BASES[corner]
     folder = OUT / f"base_{corner}"

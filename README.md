@@ -88,6 +88,7 @@ The tests of the measurement and budget code:
 
     make test
 
-`make check` is the test command of CI: it runs the tests, `signoff run signoff/capspyk.toml` and
+Each bench finishes within 3 minutes at one corner on one thread (the longest, codes, took 166 s at
+slow). `make check` is the test command of CI: it runs the tests, `signoff run signoff/capspyk.toml` and
 prints `signoff/pending`. `.ci/run` installs the Python packages and calls it. `make budget` prints
 the error budget, and `make crossings` runs the crossings once, outside CI.
