@@ -16,8 +16,8 @@ crossings, layout, model), the step is named.
      - fix
      - covered by
    * - R1
-     - Code 0 at fast: the load buffer (sg13g2_buf_1) alone draws 3.6 nA at 1.32 V, so 4.7 nW of
-       the 5 nW standby limit.
+     - Code 0 at fast: the load buffer (sg13g2_buf_1) alone draws 3.6 nA at 1.32 V (devices bench,
+       buf1_standby_pa, fast, schematic), so 4.7 nW of the 5 nW standby limit.
      - high
      - The buffer is the IP's load. Its supply is vddl, as the corners define it, so the idle and
        active benches count it (see case S1 below). The datasheet states its share.
@@ -26,7 +26,7 @@ crossings, layout, model), the step is named.
      - Codes 1 and 15 at slow with Cf at wcs: an overhead of 250 ns or more per cycle breaks the
        span of 10.
      - high
-     - MN3 sized for 32 nA at slow, the smallest legal Cf, and a level shifter with a small mirror
+     - MN3 sized for 32 nA at slow (devices bench, slow, schematic), the smallest legal Cf, and a level shifter with a small mirror
        node. The overhead is printed.
      - codes bench (span row and overhead15_ns at every corner); the slow corner is closed in the
        corners step
@@ -34,7 +34,8 @@ crossings, layout, model), the step is named.
      - Code 15 at typical: a slow edge on spike adds crowbar energy in the load buffer and breaks the
        power limit.
      - high
-     - The level shifter ends in two inverters on vddl, with a spike edge below 1 ns at typical.
+     - The level shifter ends in two inverters on vddl, with a spike edge below 1 ns at typical
+       (active bench, tt, schematic: 0.71 ns rising, 0.30 ns falling).
      - active bench (power row, edge_rise_ns and edge_fall_ns)
    * - R4
      - 1 pF on iref against the diode's conductance settles in about 40 us, so an early window reads
@@ -53,8 +54,8 @@ crossings, layout, model), the step is named.
    * - R6
      - A saturated reference diode at fast and 50 mV of iref compliance at slow cannot both hold.
      - low
-     - Units are sized for the slow compliance, and the fast LSB is allowed to rise (1.3 times in
-       the DAC bench).
+     - Units are sized for the slow compliance, and the fast LSB is allowed to rise (1.47 times in
+       the DAC bench at fast, schematic).
      - dac bench (iref_mv at slow, lsb_pa at fast); rate15 row at fast
    * - R7
      - The level shifter at ss and 0 C with vddl 1.32 V swings 22 % further than at the slow

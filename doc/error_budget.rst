@@ -41,8 +41,9 @@ budget column holds the design targets of the Capspyk architecture (section Budg
 Printed tables
 --------------
 
-The tables below were printed at the tt, slow and fast corners with the block sizes listed at the
-end. The devices and DAC testbenches ran at those corners only, and the crossings were not run.
+The tables below were printed from schematic runs at the tt, slow and fast corners with the block
+sizes listed at the end. The devices and DAC testbenches ran at those corners only, and the
+crossings were not run.
 
 ::
 

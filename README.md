@@ -1,7 +1,7 @@
 # Capspyk
 
 Capspyk is a spiking-neuron IP block on IHP SG13G2. A 4-bit weight sets the current of a pMOS
-subthreshold DAC (100 pA per LSB), which charges the membrane of a refined Axon-Hillock neuron in
+subthreshold DAC (100 pA per LSB by design), which charges the membrane of a refined Axon-Hillock neuron in
 its own 0.30 to 0.40 V domain. A Wilson current-mirror level shifter hands each spike to the 1.2 V
 logic of the accelerator as one full-swing pulse. The membrane has no capacitor of its own: it is
 the input of the threshold inverter, and one small MIM capacitor from the core output back to the
@@ -45,7 +45,8 @@ The verdict is SIGNOFF OPEN, and every row that is not met stands in `signoff/pe
 | model | not measured | at most 10 % | model | | | not built |
 
 The standby row counts the load buffer, which runs from vddl. The buffer alone draws 4.75 nW at
-fast and the reference current 0.40 nW, so the 5 nW limit cannot be met with this load. The
+fast (devices bench, buf1_standby_pa, fast, schematic) and the 1 nA reference current 0.40 nW at
+0.40 V, so the 5 nW limit cannot be met with this load. The
 reasons for the other open rows are in `doc/design_notes.rst`.
 
 ## Ports
