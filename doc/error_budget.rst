@@ -1,11 +1,11 @@
 Error budget
 ============
 
-The rate of the neuron is I_DAC over the charge moved per cycle, which the architecture puts near
-Cf x vddn, so the error of the code 8 rate splits into the error of the DAC current, the spread of
-the threshold inverter, the leakage at the membrane and the supply. The budget takes its device currents from the one-transistor sweep of the devices
-testbench at tt, slow and fast, and the DAC current and code 0 leakage from the DAC testbench at
-slow and fast. It was run with::
+The rate of the neuron is I_DAC over the charge moved per cycle, which the architecture puts near Cf
+x vddn, so the error of the code 8 rate splits into the error of the DAC current, the spread of the
+threshold inverter, the leakage at the membrane and the supply. The budget takes its device currents
+from the one-transistor sweep of the devices testbench at tt, slow and fast, and the DAC current and
+code 0 leakage from the DAC testbench at slow and fast. It was run with::
 
    python3 -m capspyk.budget
 
