@@ -1,6 +1,5 @@
 capspyk core bench
 
-.include ../ip/capspyk_wires.spice
 .include ../ip/capspyk_core.spice
 .include ../ip/capspyk_ls.spice
 
@@ -14,8 +13,8 @@ rlogic logic_source vddl 1
 
 itest vddn mem pwl(0 0 100n 0 110n {itest})
 cdac mem 0 {cdac}
-crails vddn 0 {cw_top_vddn}
-crailsl vddl 0 {cw_top_vddl}
+crails vddn 0 10f
+crailsl vddl 0 10f
 xcore mem spike out outb vddn 0 capspyk_core
 xls out outb spike vddl 0 capspyk_ls
 

@@ -1,6 +1,5 @@
 capspyk dac block bench
 
-.include ../ip/capspyk_wires.spice
 .include ../ip/capspyk_dac.spice
 
 .param bit0=0 bit1=0 bit2=0 bit3=0 vmem=0.1 isink=1n

@@ -1,6 +1,5 @@
 capspyk level shifter bench
 
-.include ../ip/capspyk_wires.spice
 .include ../ip/capspyk_ls.spice
 
 * neuron supply and the stand-in for the core output stage
@@ -22,8 +21,8 @@ xdrvoutn outdrv driveout 0 0 sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p
 xdrvoutp outdrv driveout vddn vddn sg13_lv_pmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xdrvoutbn outb driveoutb 0 0 sg13_lv_nmos w=0.6u l=0.5u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xdrvoutbp outb driveoutb vddn vddn sg13_lv_pmos w=4u l=0.25u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-coutdrv outdrv 0 {cw_core_out}
-coutb outb 0 {cw_core_outb}
+coutdrv outdrv 0 0.5f
+coutb outb 0 0.3f
 
 * the input charge is taken from this source
 vsense outdrv out 0

@@ -19,10 +19,4 @@ xms1 reset1 ack reset2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p
 xms2 reset2 ack reset3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xms3 reset3 ack vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* wire loads
-cwmem mem vss {cw_core_mem}
-cwoutb outb vss {cw_core_outb}
-cwout out vss {cw_core_out}
-cwreset reset1 vss {cw_core_reset}
-
 .ends capspyk_core

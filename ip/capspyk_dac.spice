@@ -47,15 +47,4 @@ xsw2b mid2 w2 source2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 xsw3a vddn w3 mid3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xsw3b mid3 w3 source3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* wire loads
-cwdac_iref iref vss {cw_dac_iref}
-cwdac_source0 source0 vss {cw_dac_unit0}
-cwdac_source1 source1 vss {cw_dac_unit1}
-cwdac_source2 source2 vss {cw_dac_unit2}
-cwdac_source3 source3 vss {cw_dac_unit3}
-cwdac_mid0 mid0 vss {cw_dac_mid}
-cwdac_mid1 mid1 vss {cw_dac_mid}
-cwdac_mid2 mid2 vss {cw_dac_mid}
-cwdac_mid3 mid3 vss {cw_dac_mid}
-
 .ends capspyk_dac

@@ -24,11 +24,4 @@ xmn4b stack level vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p 
 xmp5 spike levelb vddl vddl sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, low leakage in standby, 1 ns edge at typical
 xmn5 spike levelb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice minimum for the falling edge
 
-* wire loads
-cmirror mirror vss {cw_ls_mirror}
-cdiode diode vss {cw_ls_diode}
-clevel level vss {cw_ls_level}
-clevelb levelb vss {cw_ls_levelb}
-cspike spike vss {cw_ls_spike}
-
 .ends
