@@ -1,7 +1,7 @@
 CONFIG := signoff/capspyk.toml
 PYTHON ?= python3
 
-.PHONY: check test signoff pending typical budget crossings
+.PHONY: check test signoff pending typical budget crossings layout
 
 check: test signoff pending
 
@@ -23,3 +23,6 @@ budget:
 
 crossings:
 	$(PYTHON) -m capspyk.crossings
+
+layout:
+	$(PYTHON_EXE) layout/capspyk.py

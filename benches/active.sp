@@ -31,7 +31,8 @@ let vddn = v(vddn)
 let vddl = v(vddl)
 let ivddn = -i(vneuron)
 let ivddl = -i(vlogic)
+let iload = i(vload_supply)
 let iref = i(viref)
-wrdata wave.txt out mem spike vddn vddl ivddn ivddl iref
+wrdata wave.txt out mem spike vddn vddl ivddn ivddl iload iref
 echo "t0 = $start" > window.txt
 .endc

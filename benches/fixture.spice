@@ -6,10 +6,16 @@
 * and the neuron starts at the bottom of a cycle
 .ic v(xdut.mem)=0
 
-* the idle operating point fails to converge without shunts and a first guess of the floating
-* nodes; 1e13 ohm draws at most 40 fA a node, well below the leakage that the rows judge
-.option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20
+* the operating point fails to converge without shunts and a first guess of the floating nodes.
+* 1e13 ohm draws at most 40 fA a node, well below the leakage that the rows judge. newton from
+* the first guess failed at some codes and corners, so gmin stepping starts at once (noopiter).
+.option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20 noopiter
 .nodeset v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
+.nodeset v(xdut.outn)={vdd} v(xdut.level)=0 v(xdut.xcore.boost)={vdd} v(xdut.xcore.hold)=0
+.nodeset v(xdut.xcore.reset1)=0 v(xdut.xcore.reset2)=0 v(xdut.xcore.reset3)=0
+.nodeset v(xdut.foot)={code > 0.5 ? 0 : vdd} v(xdut.xcore.enable0)=0 v(xdut.xcore.enable1)=0 v(xdut.xcore.enable2)=0
+.nodeset v(xdut.xcore.enable3)=0 v(xdut.xcore.up1)={vdd} v(xdut.xcore.up2)={vdd} v(xdut.xcore.up3)={vdd/2}
+.nodeset v(xdut.xls.mirror)={vddl} v(xdut.xls.diode)={vddl-0.3} v(xdut.xls.levelb)={vddl}
 .nodeset v(xdut.xdac.source0)={vdd/2} v(xdut.xdac.source1)={vdd/2} v(xdut.xdac.source2)={vdd/2}
 .nodeset v(xdut.xdac.source3)={vdd/2} v(xdut.xdac.mid0)={vdd} v(xdut.xdac.mid1)={vdd}
 .nodeset v(xdut.xdac.mid2)={vdd} v(xdut.xdac.mid3)={vdd}
@@ -50,9 +56,10 @@ xweight3 w3 bit3_in weight_supply 0 sg13g2_inv_1
 
 xdut iref w0 w1 w2 w3 spike vddn vddl 0 capspyk
 
-* accelerator load: buffer on vddl, counted with the ip
+* accelerator load: buffer on vddl, counted with the ip, through its own ammeter
 cspike spike 0 2f
-xload load_out spike vddl 0 sg13g2_buf_1
+vload_supply vddl load_supply 0
+xload load_out spike load_supply 0 sg13g2_buf_1
 vreceiver receiver_supply 0 {vddl}
 xreceiver receiver_out load_out receiver_supply 0 sg13g2_inv_1
 cload load_out 0 5f

@@ -31,16 +31,16 @@ vsense outdrv out 0
 vlogic logic 0 {vddl}
 rlogic logic vddl 1
 
-xdut out outb spike vddl 0 capspyk_ls
+xdut out outb 0 level spike vddl 0 capspyk_ls
 
-* load: kit buffer on its own supply, wire, ack enable gates of the core
+* load: kit buffer on its own supply, wire, reset enable gates of the core on level
 vloadsup loadsup 0 {vddl}
 xload bufout spike loadsup 0 sg13g2_buf_1
 cbufout bufout 0 1f
 cwire spike 0 2f
-xack1 0 spike 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xack2 0 spike 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xack3 0 spike 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xack1 0 level 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xack2 0 level 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xack3 0 level 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 .control
 save v(out) v(outb) v(spike) v(vddn) v(vddl) i(vlogic) i(vsense)

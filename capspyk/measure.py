@@ -2,6 +2,7 @@ import math
 import os
 import re
 import sys
+from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,15 +18,37 @@ LOW_MARGIN = 0.05
 EDGE_LOW = 0.2
 EDGE_HIGH = 0.8
 CODE0_SHARE = 0.05
-CODE0_MIN_CYCLES = 2
+CODE0_MIN_CYCLES = 4
+PULSE_ALLOWANCE = 2e-6
 FUNCTION_WINDOW = 20e-6
+PARK_SPAN = 1e-3
+PARK_LIMIT = 1e-3
+BURST_FACTOR = 2.0
+BURST_MIN_CYCLES = 8
+SETTLE_SHARE = 0.1
+RAMP_LOW = 0.2
+RAMP_HIGH = 0.8
+UNITS = 10
+CHARGE_CODES = (1, 15)
+CUTOFF_ALLOWANCE = 2e-6
+CODE15_MIN_CYCLES = 5
+EDGE_TOLERANCE = 20e-9
+WEIGHT_BITS = ("w0", "w1", "w2", "w3")
+FAULTS_SHOWN = 10
 REFERENCE_SUPPLY = 0.350
 SUPPLY_FILE = re.compile(r"wave_v(\d+(?:\.\d+)?)\.txt")
 ASSIGNMENT = re.compile(r"\s*([\w.]+)\s*=\s*(\S+)\s*")
+CODE_EDGE = re.compile(r"(up|down)([1-9]\d*)")
 
 
 class MeasureError(Exception):
     pass
+
+
+class MeasureFault(MeasureError):
+    def __init__(self, text, figures):
+        super().__init__(text)
+        self.figures = figures
 
 
 class Wave:
@@ -71,11 +94,25 @@ class Pulse:
 
 
 @dataclass
+class Fault:
+    cycle: int | None
+    time: float
+    text: str
+
+    def describe(self):
+        where = f"{self.time * 1e6:.6g} us"
+        if self.cycle is None:
+            return f"pulse at {where} {self.text}"
+        return f"cycle {self.cycle + 1} at {where} {self.text}"
+
+
+@dataclass
 class SpikeCheck:
     errors: int
     good: int
     tops: list
     low: float | None
+    faults: list
 
 
 # reading files
@@ -148,15 +185,22 @@ def read_assignments(path):
 
 
 def read_window(directory, key="t0"):
-    path = Path(directory) / "window.txt"
+    return read_entry(Path(directory) / "window.txt", key, "seconds")
+
+
+def read_entry(path, key, unit):
     entries = read_assignments(path)
     if key not in entries:
-        raise MeasureError(f"{path}: no line '{key} = seconds'")
+        raise MeasureError(f"{path}: no line '{key} = {unit}'")
     return entries[key]
 
 
 def load_run(path, t0, length=None):
-    wave = read_wave(path)
+    return open_window(read_wave(path), t0, length)
+
+
+def open_window(wave, t0, length=None):
+    path = wave.source
     if t0 >= wave.end:
         raise MeasureError(f"{path}: t0 = {t0:g} s is past the end of the data ({wave.end:g} s)")
     if length is not None and t0 + length > wave.end:
@@ -256,6 +300,63 @@ def overhead(wave, cycles):
     return np.mean(ends - cycles[:-1])
 
 
+# membrane ramp and charge a cycle
+
+def ramp_terms(wave, cycles, code):
+    time, mem = wave.time, wave["mem"]
+    trips = crossings(time, wave["outb"], wave["vddn"] / 2, rising=False)
+    if trips.size < 2:
+        raise MeasureError(f"{wave.source}: {trips.size} falls of outb in the window, at least 2 needed for a ramp")
+    levels = np.interp(trips, time, mem)
+    rises = crossings(time, spike_ratio(wave), HALF, rising=True)
+
+    # one ramp from the lowest mem after each trip up to the next trip
+    lows, slopes, befores, afters = [], [], [], []
+    for start, stop, trip in zip(trips[:-1], trips[1:], levels[1:]):
+        inside = (time > start) & (time < stop)
+        points = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(points, time, mem)
+        bottom = int(np.argmin(values))
+        low = values[bottom]
+        height = trip - low
+        if height <= 0:
+            raise MeasureError(f"{wave.source}: mem does not rise to its trip after {start * 1e6:.4g} us")
+        marks = []
+        for share in (RAMP_LOW, RAMP_HIGH):
+            passes = crossings(points[bottom:], values[bottom:], low + share * height, rising=True)
+            if not passes.size:
+                raise MeasureError(f"{wave.source}: no ramp through {share:.0%} of the trip after {start * 1e6:.4g} us")
+            marks.append(passes[-1])
+        slope = (RAMP_HIGH - RAMP_LOW) * height / (marks[1] - marks[0])
+        spike = rises[(rises > start) & (rises < stop)]
+        if not spike.size:
+            raise MeasureError(
+                f"{wave.source}: no spike pulse between the trips at {start * 1e6:.4g} and {stop * 1e6:.4g} us")
+        lows.append(low)
+        slopes.append(slope)
+        befores.append(spike[0] - start)
+        afters.append(marks[0] - RAMP_LOW * height / slope - spike[0])
+
+    trip, low, slope = np.mean(levels), np.mean(lows), np.mean(slopes)
+    current = code / UNITS * integrate(time, wave["iref"], wave.start, wave.end) / (wave.end - wave.start)
+    capacitance = current / slope
+    charge = capacitance * (trip - low)
+    ramp = charge / current
+    period = 1 / rate(cycles)
+    return {
+        f"vtrip_c{code}_mv": trip * 1e3,
+        f"vlow_c{code}_mv": low * 1e3,
+        f"slope_c{code}_mv_us": slope * 1e-3,
+        f"idac_c{code}_na": current * 1e9,
+        f"cmem_c{code}_ff": capacitance * 1e15,
+        f"q_c{code}_fc": charge * 1e15,
+        f"ramp_c{code}_us": ramp * 1e6,
+        f"overhead_c{code}_us": (period - ramp) * 1e6,
+        f"overhead_before_c{code}_us": np.mean(befores) * 1e6,
+        f"overhead_after_c{code}_us": np.mean(afters) * 1e6,
+    }
+
+
 # spike pulses
 
 def spike_ratio(wave):
@@ -275,13 +376,6 @@ def partial_times(wave, half_pulses):
     shallow = [pulse.rise for pulse in pulses(wave, PARTIAL_LEVEL) if pulse.top < HALF]
     low_tops = [pulse.rise for pulse in half_pulses if pulse.top < FULL_SWING]
     return np.array(sorted(shallow + low_tops))
-
-
-def per_cycle(cycles, times):
-    complete = max(len(cycles) - 1, 0)
-    index = np.searchsorted(cycles, times, "left") - 1
-    index = index[(index >= 0) & (index < complete)]
-    return np.bincount(index, minlength=complete)
 
 
 def low_level(wave):
@@ -307,22 +401,63 @@ def low_level(wave):
     return highest
 
 
+def judge_cycles(cycles, spans, full, partial, start, end, busy_at_start, busy_at_end):
+    full, partial = np.asarray(full, dtype=float), np.asarray(partial, dtype=float)
+    faults, errors, good = [], 0, 0
+
+    # pulses before the first cycle, except those of a cycle already under way as the window opens
+    first = cycles[0] if len(cycles) else np.inf
+    for time in np.sort(np.concatenate((full[full < first], partial[partial < first]))):
+        if busy_at_start and time < start + PULSE_ALLOWANCE:
+            continue
+        errors += 1
+        faults.append(Fault(None, time, "before the first membrane cycle" if len(cycles) else "with no membrane cycle"))
+
+    # the last cycle runs to the end of the window, and is left out only while its pulse can
+    # still be on its way
+    judged = len(cycles)
+    if judged and busy_at_end and end - cycles[-1] < PULSE_ALLOWANCE:
+        judged -= 1
+    bounds = np.append(cycles, np.inf)
+    for index in range(judged):
+        low, high = bounds[index], bounds[index + 1]
+        full_count = int(np.count_nonzero((full >= low) & (full < high)))
+        partial_count = int(np.count_nonzero((partial >= low) & (partial < high)))
+        if full_count == 1 and partial_count == 0:
+            # only a cycle closed by the next one counts as good, as the function row counts whole cycles
+            if index < len(cycles) - 1:
+                good += 1
+            continue
+
+        # a partial pulse in place of the full one is one error, not a missing and a partial pulse
+        if full_count == 0 and partial_count == 0:
+            errors += 1
+            cover = [rise for rise, fall in spans if rise < low and (fall is None or fall > low)]
+            text = f"shares the pulse that rose at {cover[-1] * 1e6:.6g} us" if cover else "gave no pulse"
+        else:
+            errors += max(full_count - 1, 0) + partial_count
+            if full_count == 0 and partial_count == 1:
+                text = "gave a partial pulse"
+            else:
+                text = f"gave {full_count} full and {partial_count} partial pulses"
+        faults.append(Fault(index, low, text))
+    return faults, errors, good
+
+
+def busy(wave, index):
+    return (wave["out"][index] >= wave["vddn"][index] / 2
+            or wave["spike"][index] >= HALF * wave["vddl"][index])
+
+
 def check_spikes(wave, cycles):
     half_pulses = pulses(wave, HALF)
-    full = np.array([pulse.rise for pulse in half_pulses if pulse.top >= FULL_SWING])
+    full = [pulse.rise for pulse in half_pulses if pulse.top >= FULL_SWING]
     partial = partial_times(wave, half_pulses)
     tops = [pulse.top for pulse in half_pulses if pulse.fall is not None]
-
-    if not len(cycles):
-        return SpikeCheck(full.size + partial.size, 0, tops, low_level(wave))
-    full_count = per_cycle(cycles, full)
-    partial_count = per_cycle(cycles, partial)
-
-    # a partial pulse in place of the full one is one error, not a missing and a partial pulse
-    missing = (full_count == 0) & (partial_count == 0)
-    errors = int(np.sum(np.maximum(full_count - 1, 0) + partial_count + missing))
-    good = int(np.sum((full_count == 1) & (partial_count == 0)))
-    return SpikeCheck(errors, good, tops, low_level(wave))
+    spans = [(pulse.rise, pulse.fall) for pulse in half_pulses]
+    faults, errors, good = judge_cycles(cycles, spans, full, partial, wave.start, wave.end,
+                                        busy(wave, 0), busy(wave, -1))
+    return SpikeCheck(errors, good, tops, low_level(wave), faults)
 
 
 def last_before(times, limit):
@@ -385,7 +520,17 @@ def mean_power(wave, supply, current):
 def powers(wave):
     vddn = mean_power(wave, "vddn", "ivddn")
     vddl = mean_power(wave, "vddl", "ivddl")
-    return {"p_total_nw": (vddn + vddl) * 1e9, "p_vddn_nw": vddn * 1e9, "p_vddl_nw": vddl * 1e9}
+    load = mean_power(wave, "vddl", "iload")
+    reference = mean_power(wave, "vddn", "iref")
+
+    # the load buffer sits on vddl and the reference current comes from vddn, so both are inside the totals
+    own = vddn + vddl - load - reference
+    if load > vddl or reference > vddn:
+        raise MeasureError(
+            f"{wave.source}: the load buffer ({load * 1e9:.4g} nW) or the reference ({reference * 1e9:.4g} nW) "
+            f"draws more than its supply delivers (vddl {vddl * 1e9:.4g} nW, vddn {vddn * 1e9:.4g} nW)")
+    return {"p_total_nw": (vddn + vddl) * 1e9, "p_vddn_nw": vddn * 1e9, "p_vddl_nw": vddl * 1e9,
+            "p_load_nw": load * 1e9, "p_ref_nw": reference * 1e9, "p_ip_nw": own * 1e9}
 
 
 # start-up
@@ -403,6 +548,82 @@ def first_spike(wave):
     raise MeasureError(f"{wave.source}: no full-swing spike pulse once vddl is up")
 
 
+def ramp_pulses(wave):
+    # levels follow vddl as it ramps, and no ratio is taken, because vddl starts at 0 V
+    time, spike, vddl = wave.time, wave["spike"], wave["vddl"]
+    spans = pulse_spans(time, spike, vddl / 2)
+    full, partial = [], []
+    for rise, fall in spans:
+        swing = peak(time, spike - FULL_SWING * vddl, rise, fall)
+        (full if swing >= 0 else partial).append(rise)
+    return spans, full, partial
+
+
+def burst_end(wave, cycles, settled):
+    time, iref = wave.time, wave["iref"]
+    levels = np.array([integrate(time, iref, start, stop) / (stop - start)
+                       for start, stop in zip(cycles[:-1], cycles[1:])])
+    above = np.flatnonzero(levels > BURST_FACTOR * settled)
+    return above[-1] + 1 if above.size else 0
+
+
+def settle_time(cycles):
+    spans = np.diff(cycles)
+    outside = np.flatnonzero(np.abs(spans / spans[-1] - 1) > SETTLE_SHARE)
+    return cycles[outside[-1] + 1] if outside.size else cycles[0]
+
+
+# code steps
+
+def read_steps(path):
+    edges = {}
+    for name, value in read_assignments(path).items():
+        match = CODE_EDGE.fullmatch(name)
+        if not match:
+            raise MeasureError(f"{path}: line '{name}' is not a code edge, expected upN or downN")
+        edges[match[1], int(match[2])] = value
+    if not edges:
+        raise MeasureError(f"{path}: no code edges")
+
+    # the run starts at code 0, so the edges alternate up1, down1, up2 and so on
+    order = [(kind, number) for number in range(1, len(edges) + 1) for kind in ("up", "down")][:len(edges)]
+    missing = [f"{kind}{number}" for kind, number in order if (kind, number) not in edges]
+    if missing:
+        raise MeasureError(f"{path}: no line '{missing[0]} = seconds'")
+    times = np.array([edges[key] for key in order])
+    for (before, after), (earlier, later) in zip(zip(order, order[1:]), zip(times, times[1:])):
+        if later <= earlier:
+            raise MeasureError(
+                f"{path}: code edges out of order, {after[0]}{after[1]} at {later * 1e6:.6g} us "
+                f"is not after {before[0]}{before[1]} at {earlier * 1e6:.6g} us")
+    return times
+
+
+def pin_edges(wave, commanded):
+    time = wave.time
+    half = wave["vddl"] / 2
+    switched = []
+    for bit in WEIGHT_BITS:
+        signal = wave[bit]
+        if signal[0] >= half[0]:
+            raise MeasureError(f"{wave.source}: {bit} is high at the start, but the run starts at code 0")
+        times = np.sort(np.concatenate((crossings(time, signal, half, rising=True),
+                                        crossings(time, signal, half, rising=False))))
+        if times.size != commanded.size:
+            raise MeasureError(
+                f"{wave.source}: {bit} switches {times.size} times, but the window gives {commanded.size} code edges")
+        offsets = np.abs(times - commanded)
+        worst = int(np.argmax(offsets))
+        if offsets[worst] > EDGE_TOLERANCE:
+            raise MeasureError(
+                f"{wave.source}: {bit} switches at {times[worst] * 1e6:.6g} us, {offsets[worst] * 1e9:.4g} ns "
+                f"from the code edge at {commanded[worst] * 1e6:.6g} us (limit {EDGE_TOLERANCE * 1e9:g} ns)")
+        switched.append(times)
+
+    # the code is whole once its last bit has switched
+    return np.max(switched, axis=0)
+
+
 # benches
 
 def code0_rate(wave, cycles, rate1):
@@ -410,7 +631,8 @@ def code0_rate(wave, cycles, rate1):
     expected = CODE0_SHARE * rate1 * window
     if expected < CODE0_MIN_CYCLES:
         raise MeasureError(
-            f"{wave.source}: code-0 window of {window * 1e6:.4g} us is too short, 5 % of the code-1 rate "
+            f"{wave.source}: code-0 window of {window * 1e6:.4g} us is too short, "
+            f"{CODE0_SHARE * 100:g} % of the code-1 rate "
             f"gives {expected:.3g} cycles in it and at least {CODE0_MIN_CYCLES} are needed")
     return len(cycles) / window
 
@@ -428,7 +650,7 @@ def measure_function(directory):
 
 
 def measure_codes(directory):
-    rates, irregular, tops, lows = {}, [], [], []
+    rates, irregular, tops, lows, terms = {}, [], [], [], {}
     errors = 0
     for code in range(16):
         wave = load_run(directory / f"wave_c{code}.txt", read_window(directory, f"t0_c{code}"))
@@ -444,6 +666,8 @@ def measure_codes(directory):
         spans = intervals(wave, cycles)
         rates[code] = rate(cycles)
         irregular.append(irregularity(spans))
+        if code in CHARGE_CODES:
+            terms.update(ramp_terms(wave, cycles, code))
         if code == 15:
             overhead15 = overhead(wave, cycles)
 
@@ -464,6 +688,7 @@ def measure_codes(directory):
         "overhead15_ns": overhead15 * 1e9,
     }
     figures.update({f"rate_c{code}_khz": rates[code] / 1e3 for code in range(1, 16)})
+    figures.update(terms)
     return figures
 
 
@@ -490,10 +715,50 @@ def measure_active(directory):
     return figures
 
 
+def park_time(wave):
+    time, mem = wave.time, wave["mem"]
+    stops = time + PARK_SPAN
+    ends = np.searchsorted(time, stops, "right")
+    closing = np.interp(stops, time, mem)
+
+    # sliding maximum and minimum of mem over each start and the span that follows it
+    highest, lowest = deque(), deque()
+    reached = 0
+    for index in range(time.size):
+        if stops[index] > time[-1]:
+            break
+        while reached < ends[index]:
+            while highest and mem[highest[-1]] <= mem[reached]:
+                highest.pop()
+            while lowest and mem[lowest[-1]] >= mem[reached]:
+                lowest.pop()
+            highest.append(reached)
+            lowest.append(reached)
+            reached += 1
+        while highest[0] < index:
+            highest.popleft()
+        while lowest[0] < index:
+            lowest.popleft()
+        top = max(mem[highest[0]], closing[index])
+        bottom = min(mem[lowest[0]], closing[index])
+        if top - bottom < PARK_LIMIT:
+            return time[index]
+    return None
+
+
 def measure_idle(directory):
-    wave = load_run(directory / "wave.txt", read_window(directory))
-    figures = powers(wave)
-    figures["cycles"] = len(cycle_times(wave))
+    # the window is the first stretch of the run over which mem has parked
+    wave = read_wave(directory / "wave.txt")
+    parked = park_time(wave)
+    if parked is None:
+        raise MeasureError(
+            f"{wave.source}: mem never parks, it moves {PARK_LIMIT * 1e3:g} mV or more within every "
+            f"{PARK_SPAN * 1e6:g} us of the run up to {wave.end * 1e6:.4g} us")
+    window = open_window(wave, parked, PARK_SPAN)
+    figures = powers(window)
+    figures.update({"park_us": parked * 1e6,
+                    "mem_mv": integrate(window.time, window["mem"], window.start, window.end) / PARK_SPAN * 1e3,
+                    "cycles": len(cycle_times(window))})
     return figures
 
 
@@ -533,7 +798,95 @@ def measure_supply(directory):
 
 
 def measure_startup(directory):
-    return {"first_spike_us": first_spike(read_wave(directory / "wave.txt")) * 1e6}
+    wave = read_wave(directory / "wave.txt")
+    settled = read_entry(directory / "settled.txt", "iref", "amperes")
+    if settled <= 0:
+        raise MeasureError(
+            f"{directory / 'settled.txt'}: settled iref of {settled:.4g} A, it must be a positive current")
+    first = first_spike(wave)
+
+    # every cycle from power-up on is judged
+    cycles = cycle_times(wave)
+    spans, full, partial = ramp_pulses(wave)
+    faults, _, _ = judge_cycles(cycles, spans, full, partial, wave.start, wave.end, False, busy(wave, -1))
+    if faults:
+        raise MeasureError(
+            f"{wave.source}: {len(faults)} pulse faults in {len(cycles)} membrane cycles from power-up, "
+            f"the first: {faults[0].describe()}")
+
+    last_burst = burst_end(wave, cycles, settled)
+    after = len(cycles) - last_burst
+    if after < BURST_MIN_CYCLES:
+        raise MeasureError(
+            f"{wave.source}: {after} membrane cycles after the start-up burst, which lasts until "
+            f"{cycles[last_burst] * 1e6:.4g} us (iref above {BURST_FACTOR:g} times its settled "
+            f"{settled * 1e9:.4g} nA), at least {BURST_MIN_CYCLES} needed")
+    return {"first_spike_us": first * 1e6, "settle_us": settle_time(cycles) * 1e6,
+            "burst_us": cycles[last_burst] * 1e6, "cycles": len(cycles), "cycles_after_burst": after}
+
+
+def measure_step(directory):
+    wave = read_wave(directory / "wave.txt")
+    edges = pin_edges(wave, read_steps(directory / "window.txt"))
+
+    # every cycle of the run is judged, across the edges too
+    cycles = cycle_times(wave)
+    spikes = check_spikes(wave, cycles)
+    faults = [(fault.time, fault.describe()) for fault in spikes.faults]
+    full = np.array([pulse.rise for pulse in pulses(wave, HALF) if pulse.top >= FULL_SWING])
+
+    bounds = np.concatenate(([wave.start], edges, [wave.end]))
+    code0_cycles, code15_cycles, delays, spike_top = 0, [], [], 0.0
+    for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
+        span = f"code {15 if index % 2 else 0} span from {start * 1e6:.6g} us"
+        if index % 2:
+            count = int(np.count_nonzero((cycles >= start) & (cycles < stop)))
+            code15_cycles.append(count)
+            if count < CODE15_MIN_CYCLES:
+                faults.append((start, f"{span} to {stop * 1e6:.6g} us gave {count} membrane cycles, "
+                                      f"at least {CODE15_MIN_CYCLES} needed"))
+            first = full[(full >= start) & (full < stop)]
+            if first.size:
+                delays.append(first[0] - start)
+            else:
+                faults.append((start, f"{span} gave no full-swing pulse"))
+            continue
+
+        # a cycle under way at a falling edge may finish within the allowance
+        opened = start + CUTOFF_ALLOWANCE if index else start
+        if opened >= stop:
+            raise MeasureError(f"{wave.source}: {span} ends before its allowance of "
+                               f"{CUTOFF_ALLOWANCE * 1e6:g} us is over")
+        if np.interp(opened, wave.time, wave["out"]) >= np.interp(opened, wave.time, wave["vddn"]) / 2:
+            code0_cycles += 1
+            faults.append((opened, f"out still high at {opened * 1e6:.6g} us, the end of the allowance in the {span}"))
+        for cycle in np.flatnonzero((cycles >= opened) & (cycles < stop)):
+            code0_cycles += 1
+            faults.append((cycles[cycle], f"cycle {cycle + 1} at {cycles[cycle] * 1e6:.6g} us in the {span}"))
+        quiet = wave.since(opened, stop)
+        share = spike_ratio(quiet)
+        top = share.max()
+        spike_top = max(spike_top, top)
+        if top >= PARTIAL_LEVEL:
+            above = opened
+            if share[0] < PARTIAL_LEVEL:
+                above = crossings(quiet.time, share, PARTIAL_LEVEL, rising=True)[0]
+            faults.append((above, f"spike at {above * 1e6:.6g} us reaches {top * 100:.4g} % of vddl in the {span} "
+                                  f"(limit {PARTIAL_LEVEL * 100:g} %)"))
+
+    figures = {"pulse_errors": spikes.errors, "code0_cycles": code0_cycles,
+               "code15_cycles_min": min(code15_cycles)}
+    if len(delays) == len(code15_cycles):
+        figures["first_cycle_us"] = max(delays) * 1e6
+    figures["code0_spike_pct"] = spike_top * 100
+    if faults:
+        faults.sort(key=lambda fault: fault[0])
+        shown = "; ".join(text for _, text in faults[:FAULTS_SHOWN])
+        more = f"; {len(faults) - FAULTS_SHOWN} more" if len(faults) > FAULTS_SHOWN else ""
+        noun = "fault" if len(faults) == 1 else "faults"
+        raise MeasureFault(f"{wave.source}: {len(faults)} {noun} over {edges.size} code edges and "
+                           f"{len(cycles)} membrane cycles: {shown}{more}", figures)
+    return figures
 
 
 BENCHES = {
@@ -545,6 +898,7 @@ BENCHES = {
     "mismatch": measure_mismatch,
     "supply": measure_supply,
     "startup": measure_startup,
+    "step": measure_step,
 }
 
 
@@ -573,12 +927,19 @@ def main(arguments=None):
             if not math.isfinite(value):
                 raise MeasureError(f"{directory}: {name} is {value}")
     except MeasureError as error:
+        # a bench that judges its own faults still prints what it measured
+        if isinstance(error, MeasureFault):
+            print_figures(error.figures)
         print(f"capspyk.measure {bench}: error: {error}", file=sys.stderr)
         return 1
 
+    print_figures(figures)
+    return 0
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {format_figure(value)}")
-    return 0
 
 
 if __name__ == "__main__":

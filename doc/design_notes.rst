@@ -1,15 +1,75 @@
 Design notes
 ============
 
-These notes keep each design failure met on the way to the first whole circuit, with its cause and
-fix. Figures name the bench and corner that made them; all are from the schematic with junction
-areas and the estimated wire loads of ip/capspyk_wires.spice, as no block is drawn yet.
+These notes keep each design failure met on the way to the present circuit, with its cause and
+fix. Figures name the bench and corner that made them. They are from the schematic with junction
+areas unless a note says otherwise. Figures of the first circuit also carried the estimated wire
+loads that the IP netlists held until the IP was drawn.
 
 Neuron core
 -----------
 
-Charge per cycle twice Cf x vddn
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Revised core
+~~~~~~~~~~~~
+
+The first circuit moved about 2.1 fC a cycle at tt and spent 1.4 us a cycle outside the ramp at
+slow. Three changes of the core address the two terms of the charge, the kick and the recovery.
+
+Hold path. An nMOS gated by outb (xmh) connects mem to the middle of the reset enable stack through
+a switch gated by level (xmk). Outb rises before out falls, so mem is held at vss through the
+downward kick of Cf, and the next ramp starts near 0 V instead of about -85 mV at tt. Because the
+hold path waits for the level shifter, a cycle cannot start before its pulse has ended.
+
+Recovery boost. Inverter 1 keeps a weak pull-up (xmp1, 0.15 x 0.13 um, no body bias), which sets the
+trip near 0.15 V at tt. While level is high, a wider pMOS with forward body bias (xmpb) joins it
+through an nMOS switch gated by level, so outb rises in about 0.13 us at slow instead of 0.55 us.
+
+Level shifter on outn. A third inverter makes outn from out, and the level shifter's second input
+takes outn instead of outb. Level then falls only after out has fallen, which gives the hold path
+its time, and outb carries no level shifter gate.
+
+Every enable of the reset, the hold and the boost is driven from level, the level shifter's
+internal node, rather than from spike. Level falls in about 2 ns at tt, against 0.2 ns at spike,
+so the channel charge of those switches drains mostly to vss instead of into mem.
+
+Core variants
+~~~~~~~~~~~~~
+
+The variants were run in an exploration deck of the core bench's form (1.5 nA test current, 4.3 fF
+on mem for the DAC drains and wire, the level shifter and the load buffer), which is not kept. The
+charge is the test current times the ramp time, taken from the slope between 20 and 80 % of the
+rise from the lowest mem to the trip.
+
+=====================================================  ========  =========  ========  =========
+variant                                                rate, tt  lowest     rate,     overhead,
+                                                                 mem, tt    slow      slow
+=====================================================  ========  =========  ========  =========
+A: hold nMOS from mem to the stack, enables on spike   722 kHz   -43 mV     405 kHz   0.67 us
+B: hold through a spike-gated switch on mem            748 kHz   -39 mV     393 kHz   0.90 us
+C: as B, with every enable on level                    863 kHz   -12 mV     404 kHz   1.04 us
+=====================================================  ========  =========  ========  =========
+
+In A the hold device is on during the ramp, so its channel adds to the capacitance at mem, and
+with a 0.3 x 1 um device C_mem rose from 9.1 to 12.2 fF. A minimum device was too weak to return
+the kick before spike fell. In B the channel charge of the switch on mem, released by the sharp fall
+of spike, pulled mem to -31 mV after the kick had been returned. C keeps the switch but drives it
+from level. C is kept, with the sizes of the present netlist (xmn2 0.15 x 1 um, xmn3 0.3 x 1 um,
+xmh 0.15 x 0.5 um, level shifter inputs 0.3 x 1 um). In the same exploration deck with the real DAC,
+an ideal 1 nA reference and 1 fF of wire on mem, the kept core gave 1.064 MHz at code 15 and tt and
+425 kHz at slow, with a slow overhead of 0.88 us.
+
+Charge and overhead at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow overhead stays near 0.9 us against a budget of about 0.3 us. Of it, about 0.3 us lies
+before spike rises (the regeneration of inverter 1 at a slow ramp and the level shifter), and the
+rest in the reset (0.15 us), the recovery of outb (0.13 us), the fall of out (0.10 us) and of outn
+and level (0.3 us). The charge at slow is also larger than at tt (2.2 against 1.3 fC), because the
+trip of inverter 1 with both devices at ss and 0 C lies near 0.23 V. Both keep the span at slow
+below 10.
+
+Charge per cycle twice Cf x vddn (first circuit)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first core (inverter 1 with L 0.13 um devices, MP2 of 2 um, MN3 of 0.3/1 um, Cf of
 1.3 x 1.3 um) reached 0.73 MHz at 1.5 nA in the core bench at tt, against about 1.6 MHz expected
@@ -180,8 +240,7 @@ would shorten it more than any change in the core.
 The input pair of the level shifter on outb was then halved to 0.15 x 1 um. In the span bench this
 raised the span at slow from 7.50 to 7.82 and the code 15 rate at tt from 0.670 to 0.683 MHz, with
 no pulse error at any corner. With the candidate inverter 1 as well, the span at slow read 9.10
-and the code 15 rate at tt 0.646 MHz (span bench, tt, slow and fast). The candidate is kept as
-ip/capspyk_core_next.spice with its bench benches/core_next.sp, and is not in the IP, because it
+and the code 15 rate at tt 0.646 MHz (span bench, tt, slow and fast). The candidate was not taken into the IP, because it
 trades the rate at typical for the span at slow and meets neither row.
 
 Crossings

@@ -1,21 +1,19 @@
 * capspyk level shifter
 
-.subckt capspyk_ls out outb spike vddl vss
+.subckt capspyk_ls out outn foot level spike vddl vss
 
-* input stacks
-xmn1a mirror out tail vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ long, best slow-on to fast-off ratio (budget level shifter table)
-xmn1b tail out vss vss sg13_lv_nmos w=0.15u l=3u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked, area kept low for the out load
-xmn2a level outb foot vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, most of the load on outb
-xmn2b foot outb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ stacked like the out side
+* inputs
+xmn1 mirror out foot vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ source on foot, cut off at code 0 (standby)
+xmn2 level outn vss vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ on outn, so level falls only after out has fallen
 
 * wilson mirror
 xmp1 diode diode vddl vddl sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ twice xmp2, level charges at twice the input current
 xmp2 mirror diode vddl vddl sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ mirror unit
 xmp3 level mirror diode vddl sg13_lv_pmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ length with the most current at slow
 
-* Keep the input stack's leakage out of the mirror loop at fast: this off device supplies most of it,
-* so the loop does not double it through xmp3. It is negligible against the stack at slow.
-xmp6 mirror vddl vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ leaks more than the input stack at fast
+* Keep the out input's leakage out of the mirror loop at fast: this off device supplies most of it,
+* so the loop does not double it through xmp3. It is negligible against that input at slow.
+xmp6 mirror vddl vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u  $ leaks more than the out input at fast
 
 * output stage
 xmp4 levelb level vddl vddl sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, small load on level

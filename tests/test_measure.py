@@ -23,7 +23,7 @@ def trapezoids(starts, width, rise, fall, low, high):
 
 def train(cycles, end, spikes=None, out_width=100e-9, spike_delay=20e-9, spike_width=50e-9,
           spike_rise=2e-9, spike_fall=5e-9, spike_low=0.0, spike_top=1.0,
-          vddn=0.35, vddl=1.2, ivddn=2e-9, ivddl=3e-9, iref=1e-9):
+          vddn=0.35, vddl=1.2, ivddn=2e-9, ivddl=3e-9, iload=0.0, iref=1e-9, **ramp):
     """Piecewise-linear waves sampled at their own corners, so that every crossing is exact."""
     out = trapezoids(cycles, out_width, EDGE, EDGE, 0.0, vddn)
     if spikes is None:
@@ -31,18 +31,38 @@ def train(cycles, end, spikes=None, out_width=100e-9, spike_delay=20e-9, spike_w
     spike = [(0.0, spike_low * vddl)]
     for start, top in spikes:
         spike += trapezoids([start], spike_width, spike_rise, spike_fall, spike_low * vddl, top * vddl)[1:]
+    outb, mem = membrane(cycles, vddn, out_width, spike_delay, **ramp)
 
-    time = np.unique([0.0, T0, end] + [t for t, _ in out] + [t for t, _ in spike])
+    time = np.unique([0.0, T0, end] + [t for wave in (out, spike, outb, mem) for t, _ in wave])
     time = time[time <= end]
-    columns = {
-        "time": time,
-        "out": np.interp(time, *zip(*out)),
-        "spike": np.interp(time, *zip(*spike)),
-    }
-    columns["mem"] = 0.5 * columns["out"]
-    for name, value in (("vddn", vddn), ("vddl", vddl), ("ivddn", ivddn), ("ivddl", ivddl), ("iref", iref)):
+    columns = {"time": time}
+    for name, points in (("out", out), ("outb", outb), ("mem", mem), ("spike", spike)):
+        columns[name] = np.interp(time, *zip(*points))
+    for name, value in (("vddn", vddn), ("vddl", vddl), ("ivddn", ivddn), ("ivddl", ivddl), ("iload", iload),
+                        ("iref", iref)):
         columns[name] = np.full(time.size, value, dtype=float)
     return columns
+
+
+def membrane(cycles, vddn, out_width, spike_delay, mem_low=-0.02, mem_trip=0.15, trip_lead=10e-9,
+             ramp_delay=200e-9):
+    """Outb falls trip_lead before out rises, and mem ramps linearly from mem_low, starting ramp_delay
+    after the spike of the cycle before, to mem_trip at the fall of outb."""
+    outb = [(0.0, vddn)]
+    for start in cycles:
+        outb += trapezoids([start - trip_lead], out_width + trip_lead, EDGE, EDGE, vddn, 0.0)[1:]
+    mem = [(0.0, mem_low)]
+    for index, start in enumerate(cycles):
+        trip = start - trip_lead + EDGE / 2
+        if index:
+            ramp_start = cycles[index - 1] + spike_delay + ramp_delay
+        else:
+            ramp_start = EDGE / 2
+            if len(cycles) > 1:
+                ramp_start = max(trip - (cycles[1] - cycles[0] - spike_delay - ramp_delay), ramp_start)
+        mem += [(ramp_start, mem_low), (trip, mem_trip), (start + EDGE, mem_trip + 0.1),
+                (start + spike_delay + ramp_delay / 2, mem_low)]
+    return outb, mem
 
 
 def regular(period, count, end=None, offset=0.3, **options):
@@ -76,7 +96,7 @@ def bench_dir(tmp_path, columns, t0=T0, order=None):
     return tmp_path
 
 
-def write_codes(directory, rate1=100e3, rates=None, spread=None, options=None, code0_cycles=1, code0_window=500e-6):
+def write_codes(directory, rate1=100e3, rates=None, spread=None, options=None, code0_cycles=1, code0_window=1000e-6):
     rates = dict(rates or {})
     spread = dict(spread or {})
     options = dict(options or {})
@@ -138,19 +158,90 @@ def test_edges_with_offset_levels(tmp_path):
 
 
 def test_idle_power(tmp_path):
-    columns = regular(1e-6, 3, end=20e-6, ivddn=1e-9, ivddl=0.5e-9)
+    # three cycles, then mem stays at its low level from 3.42 us on
+    columns = regular(1e-6, 3, end=1.5e-3, ivddn=1e-9, ivddl=0.5e-9)
     figures = run("idle", bench_dir(tmp_path, columns))
     assert figures["p_vddn_nw"] == pytest.approx(0.35, rel=1e-6)
     assert figures["p_vddl_nw"] == pytest.approx(0.6, rel=1e-6)
-    assert figures["cycles"] == 3
+    assert figures["park_us"] == pytest.approx(3.42, rel=1e-9)
+    assert figures["cycles"] == 0
 
 
 def test_idle_power_from_ngspice_case(tmp_path):
-    shutil.copy(CASES / "ngspice_wave.txt", tmp_path / "wave.txt")
-    write_window(tmp_path, 0.0)
+    # mem rises by 8 mV over the first 100 us, sampled every 10 us
+    shutil.copy(CASES / "ngspice_idle_wave.txt", tmp_path / "wave.txt")
     figures = run("idle", tmp_path)
-    assert figures["p_total_nw"] == pytest.approx(1.55, rel=1e-6)
-    assert figures["cycles"] == 2
+    assert figures["park_us"] == pytest.approx(90, rel=1e-9)
+    assert figures["mem_mv"] == pytest.approx(7.996, rel=1e-6)
+    assert figures["p_total_nw"] == pytest.approx(1.9, rel=1e-6)
+    assert figures["p_load_nw"] == pytest.approx(0.48, rel=1e-6)
+    assert figures["p_ref_nw"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["p_ip_nw"] == pytest.approx(1.07, rel=1e-6)
+    assert figures["cycles"] == 0
+
+
+def idle_columns(mem_points, end, **options):
+    columns = train([], end, **options)
+    time = np.unique(np.concatenate((columns["time"], [t for t, _ in mem_points])))
+    columns = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    columns["mem"] = np.interp(time, *zip(*mem_points))
+    return columns
+
+
+def test_idle_window_opens_once_mem_parks(tmp_path):
+    # the vddn current halves at 90 us, before mem parks at 100 us
+    columns = idle_columns([(0.0, 0.0), (100e-6, 10e-3)], 1.2e-3)
+    columns["ivddn"] = np.where(columns["time"] < 90e-6, 4e-9, 2e-9)
+    figures = run("idle", bench_dir(tmp_path, columns))
+    assert figures["park_us"] == pytest.approx(100, rel=1e-9)
+    assert figures["mem_mv"] == pytest.approx(10, rel=1e-6)
+    assert figures["p_vddn_nw"] == pytest.approx(0.7, rel=1e-6)
+
+
+@pytest.mark.parametrize("creep, parked", [(0.8e-3, True), (1.2e-3, False)])
+def test_idle_parking_limit(tmp_path, creep, parked):
+    # mem creeps at a steady rate for 3 ms, so it parks at once or never
+    columns = idle_columns([(0.0, 0.0), (3e-3, 3 * creep)], 3e-3)
+    if parked:
+        assert run("idle", bench_dir(tmp_path, columns))["park_us"] == 0
+    else:
+        with pytest.raises(MeasureError, match="mem never parks"):
+            run("idle", bench_dir(tmp_path, columns))
+
+
+def test_idle_needs_a_whole_window_after_parking(tmp_path):
+    # mem parks at 0.5 ms, and the run ends 0.9 ms later
+    columns = idle_columns([(0.0, 0.0), (0.5e-3, 20e-3)], 1.4e-3)
+    with pytest.raises(MeasureError, match="mem never parks"):
+        run("idle", bench_dir(tmp_path, columns))
+
+
+def test_idle_load_share(tmp_path):
+    columns = regular(1e-6, 3, end=1.5e-3, ivddn=2e-9, ivddl=3e-9, iload=1.5e-9, iref=1e-9)
+    figures = run("idle", bench_dir(tmp_path, columns))
+    assert figures["p_total_nw"] == pytest.approx(4.3, rel=1e-6)
+    assert figures["p_load_nw"] == pytest.approx(1.8, rel=1e-6)
+    assert figures["p_ref_nw"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["p_ip_nw"] == pytest.approx(2.15, rel=1e-6)
+
+
+def test_active_load_share(tmp_path):
+    columns = regular(1e-6, 12, ivddn=2e-9, ivddl=3e-9, iload=1e-9, iref=0.5e-9)
+    figures = run("active", bench_dir(tmp_path, columns))
+    assert figures["p_total_nw"] == pytest.approx(4.3, rel=1e-6)
+    assert figures["p_load_nw"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["p_ref_nw"] == pytest.approx(0.175, rel=1e-6)
+    assert figures["p_ip_nw"] == pytest.approx(2.925, rel=1e-6)
+
+
+def test_negative_load_current(tmp_path):
+    with pytest.raises(MeasureError, match="sign of iload"):
+        run("active", bench_dir(tmp_path, regular(1e-6, 12, iload=-1e-9)))
+
+
+def test_load_above_its_supply(tmp_path):
+    with pytest.raises(MeasureError, match="load buffer .* draws more than its supply"):
+        run("active", bench_dir(tmp_path, regular(1e-6, 12, ivddl=1e-9, iload=2e-9)))
 
 
 def test_mismatch_rate(tmp_path):
@@ -199,12 +290,12 @@ def test_codes_regular(tmp_path):
     assert figures["pulse_high_min_pct"] == pytest.approx(97, rel=1e-6)
     assert figures["pulse_low_max_pct"] == pytest.approx(2, rel=1e-6)
     assert figures["overhead15_ns"] == pytest.approx(101, rel=1e-6)
-    assert figures["rate0_pct"] == pytest.approx(1 / 500e-6 / 100e3 * 100, rel=1e-6)
+    assert figures["rate0_pct"] == pytest.approx(1 / 1000e-6 / 100e3 * 100, rel=1e-6)
 
 
 def test_codes_rate0_counts_cycles(tmp_path):
-    figures = run("codes", write_codes(tmp_path, code0_cycles=3, code0_window=600e-6))
-    assert figures["rate0_pct"] == pytest.approx(3 / 600e-6 / 100e3 * 100, rel=1e-6)
+    figures = run("codes", write_codes(tmp_path, code0_cycles=3, code0_window=900e-6))
+    assert figures["rate0_pct"] == pytest.approx(3 / 900e-6 / 100e3 * 100, rel=1e-6)
 
 
 @pytest.mark.parametrize("spread, worst", [({3: 0.02, 12: 0.01}, 4), ({3: 0.01, 12: 0.02}, 4),
@@ -251,6 +342,148 @@ def test_codes_short_code0_window(tmp_path):
         run("codes", tmp_path)
 
 
+def test_codes_code0_window_of_80_code1_periods(tmp_path):
+    # 5 % of 100 kHz gives 3.95 cycles in 790 us and 4.05 in 810 us
+    write_codes(tmp_path, code0_cycles=4, code0_window=790e-6)
+    with pytest.raises(MeasureError, match="gives 3.95 cycles in it and at least 4 are needed"):
+        run("codes", tmp_path)
+    write_codes(tmp_path, code0_cycles=4, code0_window=810e-6)
+    assert run("codes", tmp_path)["rate0_pct"] == pytest.approx(4 / 810e-6 / 100e3 * 100, rel=1e-6)
+
+
+def test_codes_code0_at_six_percent_fails_the_row(tmp_path):
+    figures = run("codes", write_codes(tmp_path, code0_cycles=6, code0_window=1000e-6))
+    assert figures["rate0_pct"] == pytest.approx(6, rel=1e-6)
+    assert figures["rate0_pct"] > 5
+
+
+def lone_code0_cycle(code0_window=1000e-6):
+    return T0 + 0.5 * code0_window / 2
+
+
+@pytest.mark.parametrize("spikes", [[], [(0, 1.0), (300e-9, 1.0)], [(0, 0.7)]])
+def test_codes_lone_code0_cycle_is_judged(tmp_path, spikes):
+    start = lone_code0_cycle()
+    options = {0: {"spikes": [(start + 20e-9 + offset, top) for offset, top in spikes]}}
+    assert run("codes", write_codes(tmp_path, options=options))["pulse_errors"] == 1
+
+
+def test_codes_code0_pulse_top_and_low_level_count(tmp_path):
+    options = {0: {"spike_top": 0.92, "spike_low": 0.07}}
+    figures = run("codes", write_codes(tmp_path, code0_cycles=2, options=options))
+    assert figures["pulse_high_min_pct"] == pytest.approx(92, rel=1e-6)
+    assert figures["pulse_low_max_pct"] == pytest.approx(7, rel=1e-6)
+    assert figures["pulse_errors"] == 0
+
+
+def regular_cycles(period, count=9):
+    return [T0 + (0.3 + index) * period for index in range(count)]
+
+
+@pytest.mark.parametrize("extra", [None, 300e-9])
+def test_codes_last_cycle_is_judged(tmp_path, extra):
+    cycles = regular_cycles(1 / 500e3)
+    spikes = [(start + 20e-9, 1.0) for start in cycles[:-1]]
+    if extra is not None:
+        spikes += [(cycles[-1] + 20e-9, 1.0), (cycles[-1] + extra, 1.0)]
+    figures = run("codes", write_codes(tmp_path, options={5: {"spikes": spikes}}))
+    assert figures["pulse_errors"] == 1
+
+
+def test_cycle_under_way_at_the_window_end(tmp_path):
+    # out rose 10 ns before the end and its pulse is still to come, so the cycle is left out,
+    # while out stuck high for 2.5 us at the end is judged as a missing pulse
+    cycles = regular_cycles(1e-6, 10)
+    spikes = [(start + 20e-9, 1.0) for start in cycles[:-1]]
+    wave = measure.load_run(bench_dir(tmp_path, train(cycles, cycles[-1] + 10e-9, spikes=spikes)) / "wave.txt", T0)
+    assert measure.check_spikes(wave, measure.cycle_times(wave)).errors == 0
+    stuck = train(cycles, cycles[-1] + 2.5e-6, spikes=spikes)
+    stuck["out"] = np.where(stuck["time"] >= cycles[-1] + EDGE, 0.35, stuck["out"])
+    wave = measure.load_run(bench_dir(tmp_path, stuck) / "wave.txt", T0)
+    check = measure.check_spikes(wave, measure.cycle_times(wave))
+    assert check.errors == 1
+    assert check.faults[0].describe() == f"cycle 10 at {(cycles[-1] + EDGE / 2) * 1e6:.6g} us gave no pulse"
+
+
+def test_cycle_under_way_as_the_window_opens(tmp_path):
+    # the window opens between the rise of out and its pulse, which belongs to the cycle before
+    cycles = regular_cycles(1e-6, 10)
+    columns = train(cycles, cycles[-1] + 0.5e-6)
+    wave = measure.load_run(bench_dir(tmp_path, columns) / "wave.txt", cycles[0] + 10e-9)
+    assert measure.check_spikes(wave, measure.cycle_times(wave)).errors == 0
+    wave = measure.load_run(tmp_path / "wave.txt", cycles[0] + 0.2e-6)
+    assert measure.check_spikes(wave, measure.cycle_times(wave)).errors == 0
+
+
+def spike_check(tmp_path, extra):
+    cycles = regular_cycles(1e-6, 10)
+    spikes = sorted([(start + 20e-9, 1.0) for start in cycles] + [(cycles[4] + 400e-9, top) for top in extra])
+    wave = measure.load_run(bench_dir(tmp_path, train(cycles, cycles[-1] + 0.5e-6, spikes=spikes)) / "wave.txt", T0)
+    return measure.check_spikes(wave, measure.cycle_times(wave))
+
+
+@pytest.mark.parametrize("top, errors", [(0.09, 0), (0.11, 1), (0.49, 1), (0.51, 1), (0.89, 1), (0.91, 1)])
+def test_extra_pulse_thresholds(tmp_path, top, errors):
+    # a bump between pulses is a pulse error from 10 % of vddl on
+    check = spike_check(tmp_path, [top])
+    assert check.errors == errors
+    assert check.good == 9 - errors
+
+
+def test_low_level_just_below_the_partial_level(tmp_path):
+    check = spike_check(tmp_path, [0.09])
+    assert check.low == pytest.approx(0.09, rel=1e-6)
+
+
+@pytest.mark.parametrize("top, errors", [(0.49, 1), (0.51, 1), (0.89, 1), (0.91, 0)])
+def test_pulse_top_thresholds(tmp_path, top, errors):
+    cycles = regular_cycles(1e-6, 10)
+    spikes = [(start + 20e-9, top if index == 3 else 1.0) for index, start in enumerate(cycles)]
+    wave = measure.load_run(bench_dir(tmp_path, train(cycles, cycles[-1] + 0.5e-6, spikes=spikes)) / "wave.txt", T0)
+    check = measure.check_spikes(wave, measure.cycle_times(wave))
+    assert check.errors == errors
+    assert [fault.text for fault in check.faults] == ["gave a partial pulse"] * errors
+
+
+def test_codes_step_from_code_1_to_2_counts(tmp_path):
+    figures = run("codes", write_codes(tmp_path, rates={2: 1.01 * 100e3}))
+    assert figures["min_step_pct"] == pytest.approx(1, rel=1e-6)
+
+
+def test_codes_charge_terms(tmp_path):
+    # code 15 at 1.5 MHz with mem from 0 to 0.12 V and iref 1.2 nA, code 1 at 100 kHz with mem
+    # from -0.02 to 0.15 V and iref 1 nA
+    options = {15: {"mem_low": 0.0, "mem_trip": 0.12, "iref": 1.2e-9}}
+    figures = run("codes", write_codes(tmp_path, options=options))
+
+    # outb falls 9.5 ns before out crosses, the spike crosses 21 ns after it and the ramp starts
+    # 220 ns after the rise of out
+    before, after = 30.5e-9, 199e-9
+    for code, period, low, trip, current in ((15, 1 / 1.5e6, 0.0, 0.12, 1.8e-9), (1, 1e-5, -0.02, 0.15, 0.1e-9)):
+        ramp = period - before - after
+        slope = (trip - low) / ramp
+        assert figures[f"vtrip_c{code}_mv"] == pytest.approx(trip * 1e3, rel=1e-6)
+        assert figures[f"vlow_c{code}_mv"] == pytest.approx(low * 1e3, rel=1e-6)
+        assert figures[f"slope_c{code}_mv_us"] == pytest.approx(slope * 1e-3, rel=1e-6)
+        assert figures[f"idac_c{code}_na"] == pytest.approx(current * 1e9, rel=1e-6)
+        assert figures[f"cmem_c{code}_ff"] == pytest.approx(current / slope * 1e15, rel=1e-6)
+        assert figures[f"q_c{code}_fc"] == pytest.approx(current * ramp * 1e15, rel=1e-6)
+        assert figures[f"ramp_c{code}_us"] == pytest.approx(ramp * 1e6, rel=1e-6)
+        assert figures[f"overhead_c{code}_us"] == pytest.approx((before + after) * 1e6, rel=1e-6)
+        assert figures[f"overhead_before_c{code}_us"] == pytest.approx(before * 1e6, rel=1e-6)
+        assert figures[f"overhead_after_c{code}_us"] == pytest.approx(after * 1e6, rel=1e-6)
+    assert figures["q_c15_fc"] == pytest.approx(1.8e-9 * (1 / 1.5e6 - 229.5e-9) * 1e15, rel=1e-6)
+
+
+def test_codes_charge_needs_outb(tmp_path):
+    write_codes(tmp_path)
+    columns = regular(1 / 1.5e6, 9)
+    del columns["outb"]
+    write_wave(tmp_path / "wave_c15.txt", columns)
+    with pytest.raises(MeasureError, match="wave_c15.txt: no column 'outb'"):
+        run("codes", tmp_path)
+
+
 # supply bench
 
 def write_supply(directory, rates):
@@ -290,36 +523,291 @@ def test_supply_file_without_voltage(tmp_path):
 
 # start-up bench
 
-def startup_wave(pulses):
-    time = np.unique(np.concatenate(([0.0, 10e-6, 40e-6], [start + offset for start, _ in pulses
-                                                            for offset in (0, 2e-9, 102e-9, 104e-9)])))
-    vddl = np.interp(time, [0, 10e-6], [0, 1.2])
-    spike = np.interp(time, *zip(*trapezoids_at(pulses)))
-    columns = train([], 40e-6)
-    columns.update(time=time, vddl=vddl, spike=spike, out=np.zeros(time.size), mem=np.zeros(time.size))
-    for name in ("vddn", "ivddn", "ivddl", "iref"):
-        columns[name] = np.full(time.size, columns[name][0])
-    return columns
+def startup_dir(directory, cycles, spikes=None, end=None, ramp=1e-6, burst=5e-6, settled=1e-9):
+    """Supplies ramp from 0 over ramp, and iref falls from 100 times its settled value to twice it at burst.
+    Spikes are (start, width, top) with top a share of vddl at the start."""
+    end = end if end is not None else cycles[-1] + 0.3e-6
+    if spikes is None:
+        spikes = [(start + 10e-9, 100e-9, 1.0) for start in cycles]
+    supply = ([0.0, ramp], [0.0, 1.0])
+    out = trapezoids(cycles, 40e-9, EDGE, EDGE, 0.0, 0.35)
+    spike = [(0.0, 0.0)]
+    for start, width, top in spikes:
+        spike += trapezoids([start], width, 2e-9, 2e-9, 0.0, top * 1.2 * np.interp(start, *supply))[1:]
+    current = [(0.0, 100 * settled), (burst, 2 * settled), (end, settled)]
+
+    time = np.unique([t for points in (out, spike, current) for t, _ in points] + [ramp, end])
+    time = time[time <= end]
+    columns = {"time": time, "out": np.interp(time, *zip(*out)), "mem": np.zeros(time.size),
+               "spike": np.interp(time, *zip(*spike)), "vddn": 0.35 * np.interp(time, *supply),
+               "vddl": 1.2 * np.interp(time, *supply), "ivddn": np.full(time.size, 2e-9),
+               "ivddl": np.full(time.size, 3e-9), "iref": np.interp(time, *zip(*current))}
+    write_wave(directory / "wave.txt", columns)
+    (directory / "settled.txt").write_text(f"iref = {settled!r}\n")
+    return directory
 
 
-def trapezoids_at(pulses):
-    points = [(0.0, 0.0)]
-    for start, top in pulses:
-        points += [(start, 0.0), (start + 2e-9, top), (start + 102e-9, top), (start + 104e-9, 0.0)]
-    return points
+def spaced(first, spacing, count):
+    return [first + index * spacing for index in range(count)]
 
 
-def test_startup_first_full_pulse(tmp_path):
-    columns = startup_wave([(4e-6, 1.2), (15e-6, 0.8), (20e-6, 1.2), (25e-6, 1.2)])
-    write_wave(tmp_path / "wave.txt", columns)
-    figures = run("startup", tmp_path)
-    assert figures["first_spike_us"] == pytest.approx(20.001, rel=1e-9)
+def test_startup_clean(tmp_path):
+    # intervals of 0.2 us, then 0.44 us (outside 10 % of the last), then 0.46 us (inside) and 0.5 us
+    cycles = spaced(1.5e-6, 0.2e-6, 13) + [4.34e-6] + spaced(4.8e-6, 0.5e-6, 21)
+    figures = run("startup", startup_dir(tmp_path, cycles))
+    assert figures["first_spike_us"] == pytest.approx(1.511, rel=1e-9)
+    assert figures["settle_us"] == pytest.approx(4.3405, rel=1e-9)
+    assert figures["cycles"] == 35
+
+    # the cycle from 4.8 to 5.3 us is still above twice the settled iref on average
+    assert figures["burst_us"] == pytest.approx(5.3005, rel=1e-9)
+    assert figures["cycles_after_burst"] == 20
+
+
+def test_startup_first_full_pulse_once_vddl_is_up(tmp_path):
+    # the cycles at 4 and 7 us pulse at the rising vddl, which the figure does not count
+    cycles = [4e-6, 7e-6] + spaced(10.5e-6, 0.5e-6, 20)
+    figures = run("startup", startup_dir(tmp_path, cycles, ramp=10e-6, burst=4e-6))
+    assert figures["first_spike_us"] == pytest.approx(10.511, rel=1e-9)
 
 
 def test_startup_without_full_pulse(tmp_path):
-    write_wave(tmp_path / "wave.txt", startup_wave([(4e-6, 1.2), (15e-6, 0.8)]))
+    cycles = spaced(1.5e-6, 0.5e-6, 20)
+    spikes = [(start + 10e-9, 100e-9, 0.8) for start in cycles]
     with pytest.raises(MeasureError, match="no full-swing spike pulse"):
+        run("startup", startup_dir(tmp_path, cycles, spikes=spikes))
+
+
+def test_startup_merged_pulse_fails(tmp_path):
+    # out rises at 3.0, 3.1 and 3.2 us under one spike pulse, and clean cycles follow
+    cycles = spaced(1.5e-6, 0.5e-6, 3) + [3.0e-6, 3.1e-6, 3.2e-6] + spaced(3.7e-6, 0.5e-6, 24)
+    spikes = [(start + 10e-9, 100e-9, 1.0) for start in cycles]
+    spikes[3] = (3.01e-6, 250e-9, 1.0)
+    del spikes[4:6]
+    with pytest.raises(MeasureError, match=r"2 pulse faults in 30 membrane cycles from power-up, "
+                                           r"the first: cycle 5 at 3\.1005 us shares the pulse that rose at 3\.011 us"):
+        run("startup", startup_dir(tmp_path, cycles, spikes=spikes))
+
+
+def test_startup_missing_pulse_fails(tmp_path):
+    cycles = spaced(1.5e-6, 0.5e-6, 30)
+    spikes = [(start + 10e-9, 100e-9, 1.0) for start in cycles]
+    del spikes[20]
+    with pytest.raises(MeasureError, match=r"the first: cycle 21 at 11\.5005 us gave no pulse"):
+        run("startup", startup_dir(tmp_path, cycles, spikes=spikes))
+
+
+def test_startup_extra_pulse_fails(tmp_path):
+    cycles = spaced(1.5e-6, 0.5e-6, 30)
+    spikes = sorted([(start + 10e-9, 100e-9, 1.0) for start in cycles] + [(cycles[12] + 300e-9, 50e-9, 1.0)])
+    with pytest.raises(MeasureError, match=r"cycle 13 at 7\.5005 us gave 2 full and 0 partial pulses"):
+        run("startup", startup_dir(tmp_path, cycles, spikes=spikes))
+
+
+def test_startup_pulse_before_the_first_cycle_fails(tmp_path):
+    cycles = spaced(1.5e-6, 0.5e-6, 30)
+    spikes = [(1.2e-6, 50e-9, 1.0)] + [(start + 10e-9, 100e-9, 1.0) for start in cycles]
+    with pytest.raises(MeasureError, match=r"pulse at 1\.201 us before the first membrane cycle"):
+        run("startup", startup_dir(tmp_path, cycles, spikes=spikes))
+
+
+def test_startup_needs_cycles_after_the_burst(tmp_path):
+    # the burst lasts until 12 us, and 7 cycles follow it
+    cycles = spaced(1.5e-6, 0.5e-6, 28)
+    with pytest.raises(MeasureError, match="7 membrane cycles after the start-up burst, .* at least 8"):
+        run("startup", startup_dir(tmp_path, cycles, burst=12e-6, end=cycles[-1] + 0.3e-6))
+    figures = run("startup", startup_dir(tmp_path, cycles + [cycles[-1] + 0.5e-6], burst=12e-6))
+    assert figures["cycles_after_burst"] == 8
+
+
+def test_startup_needs_settled_iref(tmp_path):
+    startup_dir(tmp_path, spaced(1.5e-6, 0.5e-6, 30))
+    (tmp_path / "settled.txt").unlink()
+    with pytest.raises(MeasureError, match=r"settled\.txt: missing file"):
         run("startup", tmp_path)
+
+
+# step bench
+
+CODE_EDGES = (20e-6, 40e-6, 60e-6, 80e-6)
+FIRST_SPAN = spaced(20.3e-6, 1e-6, 20)
+SECOND_SPAN = spaced(60.7e-6, 1.25e-6, 16)
+
+
+def step_dir(directory, cycles, spikes=None, edges=CODE_EDGES, window=None, end=100e-6):
+    """All four bits switch together over EDGE at each code edge, from code 0. Spikes are
+    (start, width, top), with top a share of vddl."""
+    cycles = sorted(cycles)
+    if spikes is None:
+        spikes = [(start + 20e-9, 50e-9, 1.0) for start in cycles]
+    columns = train(cycles, end, spikes=[])
+    spike = [(0.0, 0.0)]
+    for start, width, top in spikes:
+        spike += trapezoids([start], width, 2e-9, 5e-9, 0.0, top * 1.2)[1:]
+    bits = [(0.0, 0.0)]
+    for index, edge in enumerate(edges):
+        low, high = (0.0, 1.2) if index % 2 == 0 else (1.2, 0.0)
+        bits += [(edge, low), (edge + EDGE, high)]
+
+    time = np.unique(np.concatenate((columns["time"], [t for t, _ in spike + bits])))
+    time = time[time <= end]
+    columns = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    columns["spike"] = np.interp(time, *zip(*spike))
+    for bit in range(4):
+        columns[f"w{bit}"] = np.interp(time, *zip(*bits))
+    write_wave(directory / "wave.txt", columns)
+
+    if window is None:
+        names = [f"{'down' if index % 2 else 'up'}{index // 2 + 1}" for index in range(len(edges))]
+        window = "".join(f"{name} = {edge!r}\n" for name, edge in zip(names, edges))
+    (directory / "window.txt").write_text(window)
+    return directory
+
+
+def step_fault(directory):
+    with pytest.raises(measure.MeasureFault) as fault:
+        run("step", directory)
+    return fault.value
+
+
+def test_step_clean(tmp_path):
+    # the first pulses follow the rising edges at 20.0005 and 60.0005 us by 0.3205 and 0.7205 us
+    figures = run("step", step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN))
+    assert figures["pulse_errors"] == 0
+    assert figures["code0_cycles"] == 0
+    assert figures["code15_cycles_min"] == 16
+    assert figures["first_cycle_us"] == pytest.approx(0.7205, rel=1e-9)
+    assert figures["code0_spike_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_step_cycle_in_code_0_after_the_allowance(tmp_path):
+    # the cycle 1.5 us after the falling edge may finish, the one at 3 us may not
+    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + [41.5e-6, 43e-6] + SECOND_SPAN))
+    assert fault.figures["code0_cycles"] == 1
+    assert fault.figures["pulse_errors"] == 0
+    assert fault.figures["code0_spike_pct"] == pytest.approx(100, rel=1e-9)
+    assert "2 faults over 4 code edges and 38 membrane cycles" in str(fault)
+    assert "cycle 22 at 43.0005 us in the code 0 span from 40.0005 us" in str(fault)
+    assert "spike at 43.0202 us reaches 100 % of vddl in the code 0 span from 40.0005 us" in str(fault)
+
+
+def test_step_merged_pulse_in_code_15(tmp_path):
+    # out rises again at 62.3 us under the pulse of the cycle at 61.95 us
+    merged = SECOND_SPAN[1]
+    spikes = [(start + 20e-9, 500e-9 if start == merged else 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
+    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN + [62.3e-6], spikes=spikes))
+    assert fault.figures["pulse_errors"] == 1
+    assert fault.figures["code0_cycles"] == 0
+    assert fault.figures["code15_cycles_min"] == 17
+    assert "cycle 23 at 62.3005 us shares the pulse that rose at 61.971 us" in str(fault)
+
+
+def test_step_out_still_high_after_the_allowance(tmp_path):
+    # the cycle at 39.5 us gives its pulse, but out stays up past the allowance
+    directory = step_dir(tmp_path, FIRST_SPAN + [39.5e-6] + SECOND_SPAN)
+    wave = measure.read_wave(directory / "wave.txt")
+    columns = dict(wave.columns)
+    columns["out"] = np.where((columns["time"] > 39.6e-6) & (columns["time"] < 43e-6), 0.35, columns["out"])
+    write_wave(directory / "wave.txt", columns)
+    fault = step_fault(directory)
+    assert fault.figures["code0_cycles"] == 1
+    assert fault.figures["pulse_errors"] == 0
+    assert "out still high at 42.0005 us, the end of the allowance in the code 0 span from 40.0005 us" in str(fault)
+
+
+def test_step_cycle_at_the_falling_edge_without_its_pulse(tmp_path):
+    # the allowance lets a cycle under way finish, but not without its pulse
+    cycles = FIRST_SPAN + [40.0075e-6] + SECOND_SPAN
+    spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
+    fault = step_fault(step_dir(tmp_path, cycles, spikes=spikes))
+    assert fault.figures["pulse_errors"] == 1
+    assert fault.figures["code0_cycles"] == 0
+    assert "cycle 21 at 40.008 us gave no pulse" in str(fault)
+
+
+@pytest.mark.parametrize("top, clean", [(0.08, True), (0.12, False)])
+def test_step_spike_level_in_code_0(tmp_path, top, clean):
+    spikes = sorted([(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN] + [(50e-6, 100e-9, top)])
+    directory = step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, spikes=spikes)
+    if clean:
+        assert run("step", directory)["code0_spike_pct"] == pytest.approx(8, rel=1e-9)
+        return
+    fault = step_fault(directory)
+    assert fault.figures["code0_spike_pct"] == pytest.approx(12, rel=1e-9)
+    assert fault.figures["code0_cycles"] == 0
+    assert "reaches 12 % of vddl in the code 0 span from 40.0005 us" in str(fault)
+
+
+@pytest.mark.parametrize("count, clean", [(4, False), (5, True)])
+def test_step_needs_five_cycles_at_code_15(tmp_path, count, clean):
+    directory = step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN[:count])
+    if clean:
+        assert run("step", directory)["code15_cycles_min"] == 5
+        return
+    fault = step_fault(directory)
+    assert fault.figures["code15_cycles_min"] == 4
+    assert "code 15 span from 60.0005 us to 80.0005 us gave 4 membrane cycles, at least 5 needed" in str(fault)
+
+
+def test_step_code_15_span_without_pulse(tmp_path):
+    spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN]
+    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, spikes=spikes))
+    assert "first_cycle_us" not in fault.figures
+    assert "code 15 span from 60.0005 us gave no full-swing pulse" in str(fault)
+
+
+@pytest.mark.parametrize("window, message", [
+    ("up1 = 2.1e-05\ndown1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\n",
+     r"w0 switches at 20\.0005 us, 999\.5 ns from the code edge at 21 us"),
+    ("up1 = 4e-05\ndown1 = 2e-05\nup2 = 6e-05\ndown2 = 8e-05\n",
+     "code edges out of order, down1 at 20 us is not after up1 at 40 us"),
+    ("down1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\n", "no line 'up1 = seconds'"),
+    ("up1 = 2e-05\nup2 = 6e-05\ndown2 = 8e-05\n", "no line 'down1 = seconds'"),
+    ("up1 = 2e-05\ndown1 = 4e-05\n", "w0 switches 4 times, but the window gives 2 code edges"),
+    ("t0 = 2e-05\n", "line 't0' is not a code edge"),
+    ("", "empty file"),
+    ("up1 = 20 us\n", "garbled line 'up1 = 20 us'"),
+])
+def test_step_broken_window(tmp_path, window, message):
+    with pytest.raises(MeasureError, match=message):
+        run("step", step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, window=window))
+
+
+def test_step_bits_that_never_switch(tmp_path):
+    window = "up1 = 2e-05\ndown1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\n"
+    with pytest.raises(MeasureError, match="w0 switches 0 times, but the window gives 4 code edges"):
+        run("step", step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, edges=(), window=window))
+
+
+def test_step_missing_wave(tmp_path):
+    step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN)
+    (tmp_path / "wave.txt").unlink()
+    with pytest.raises(MeasureError, match=r"wave\.txt: missing file"):
+        run("step", tmp_path)
+
+
+def test_step_garbled_wave(tmp_path):
+    step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN)
+    shutil.copy(CASES / "garbled_wave.txt", tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match=r":3: garbled line .* not a number"):
+        run("step", tmp_path)
+
+
+def test_step_needs_the_bit_columns(tmp_path):
+    step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN)
+    shutil.copy(CASES / "ngspice_wave.txt", tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match="no column 'w0'"):
+        run("step", tmp_path)
+
+
+def test_main_prints_step_figures_before_a_fault(tmp_path, capsys):
+    directory = step_dir(tmp_path, FIRST_SPAN + [43e-6] + SECOND_SPAN)
+    assert measure.main(["step", str(directory)]) == 1
+    captured = capsys.readouterr()
+    printed = dict(line.split(" = ") for line in captured.out.splitlines())
+    assert list(printed) == ["pulse_errors", "code0_cycles", "code15_cycles_min", "first_cycle_us", "code0_spike_pct"]
+    assert printed["code0_cycles"] == "1"
+    assert "capspyk.measure step: error:" in captured.err and "cycle 21 at 43.0005 us" in captured.err
 
 
 # window and settling
@@ -389,7 +877,7 @@ def test_negative_supply_current(tmp_path):
 
 def test_negative_logic_current(tmp_path):
     with pytest.raises(MeasureError, match="sign of ivddl"):
-        run("idle", bench_dir(tmp_path, regular(1e-6, 3, end=20e-6, ivddl=-1e-9)))
+        run("idle", bench_dir(tmp_path, regular(1e-6, 3, end=1.5e-3, ivddl=-1e-9)))
 
 
 def test_no_full_pulse_for_edges(tmp_path):
