@@ -1,14 +1,18 @@
 CONFIG := signoff/capspyk.toml
+LAYOUT_CONFIG := signoff/capspyk_layout.toml
+GDS := build/layout/capspyk.gds
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending typical budget crossings layout
+.PHONY: check test signoff pending typical budget crossings layout layout-rules
 
-check: test signoff pending
+check: test layout layout-rules signoff pending
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(LAYOUT_CONFIG)
 	signoff run $(CONFIG)
 
 pending:
@@ -26,3 +30,6 @@ crossings:
 
 layout:
 	$(PYTHON_EXE) layout/capspyk.py
+
+layout-rules: layout
+	$(PYTHON) -m capspyk.layout_rules $(GDS) --cell capspyk

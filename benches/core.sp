@@ -32,25 +32,8 @@ let mem = v(mem)
 let out = v(out)
 let outb = v(outb)
 let spike = v(spike)
-wrdata core.txt mem out outb spike
-let vh = 0.5*v(vddn)[length(v(vddn))-1]
-let lh = 0.5*v(vddl)[length(v(vddl))-1]
-let t_first = -1
-let t_last = -1
-let t_fall = -1
-let t_spike = -1
-meas tran t_first when v(out)=$&vh rise=3
-meas tran t_last when v(out)=$&vh rise=8
-meas tran t_fall when v(out)=$&vh fall=3
-meas tran t_spike when v(spike)=$&lh rise=3
-if t_first < 0 or t_last < 0 or t_fall < t_first or t_spike < t_first
-  echo "error: fewer than 8 membrane cycles"
-  quit 1
-end
-let period_ns = (t_last - t_first)/5*1e9
-let high_ns = (t_fall - t_first)*1e9
-let spike_delay_ns = (t_spike - t_first)*1e9
-echo "period_ns = $&period_ns"
-echo "high_ns = $&high_ns"
-echo "spike_delay_ns = $&spike_delay_ns"
+let vddn = v(vddn)
+let vddl = v(vddl)
+wrdata core.txt mem out outb spike vddn vddl
+echo "t0 = 2e-6" > window.txt
 .endc

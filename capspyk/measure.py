@@ -797,6 +797,20 @@ def measure_supply(directory):
     return figures
 
 
+def measure_core(directory):
+    wave = read_wave(directory / "core.txt")
+    start = read_window(directory)
+    if start >= wave.end:
+        raise MeasureError(f"{directory / 'core.txt'}: t0 = {start:g} s is past the end of the data")
+    window = wave.since(start)
+    cycles = cycle_times(window)
+    spikes = check_spikes(window, cycles)
+    figures = {"cycles": len(cycles), "pulse_errors": spikes.errors}
+    if len(cycles) >= 2:
+        figures["period_ns"] = float(np.mean(np.diff(cycles))) * 1e9
+    return figures
+
+
 def measure_startup(directory):
     wave = read_wave(directory / "wave.txt")
     settled = read_entry(directory / "settled.txt", "iref", "amperes")
@@ -899,6 +913,7 @@ BENCHES = {
     "supply": measure_supply,
     "startup": measure_startup,
     "step": measure_step,
+    "core": measure_core,
 }
 
 

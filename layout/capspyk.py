@@ -369,7 +369,7 @@ def draw_core(sheet, x0, y0):
     sheet.wire("metal3", 0.2, hold_west, (hold_west.x, y0 - 0.75), (hold_east.x, y0 - 0.75), hold_east)
 
     # columns: foot well row, gate pads, nMOS row, vddn well row
-    y3, y2, y1 = y0 + 1.6, y0 + 3.3, y0 + 4.7
+    y3, y2, y1 = y0 + 1.6, y0 + 3.3, y0 + 4.62
     pads_y, vddn_y, foot_y, vss_y, top_y = y0 + 2.75, y0 + 1.25, y0 + 3.95, y0 + 4.5, y0 + 5.6
     gate_a = mem_x + 0.6
     columns = []
@@ -449,10 +449,10 @@ def draw_core(sheet, x0, y0):
     entry_y = y0 + 1.6
     width, length = CF
     island = db.DPoint(mem_x - 1.7, entry_y)
-    cf_x, cf_y = island.x - width / 2, entry_y + 1.21
+    cf_x, cf_y = island.x - width / 2, entry_y + 1.4
     cap = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
     sheet.cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(cf_x, cf_y)))
-    sheet.box("topmetal1", island.x - 0.82, entry_y - 0.82, island.x + 0.82, cf_y + length + 0.245)
+    sheet.box("topmetal1", island.x - 0.82, entry_y - 0.63, island.x + 0.82, cf_y + length + 0.055)
     sheet.box("topvia1", island.x - 0.21, entry_y - 0.21, island.x + 0.21, entry_y + 0.21)
     sheet.box("metal5", island.x - 0.31, entry_y - 0.31, island.x + 0.31, entry_y + 0.31)
     sheet.via(island.x, entry_y, "metal2", "metal5", pads=("metal3", "metal4"))
