@@ -1,5 +1,6 @@
 CONFIG := signoff/capspyk.toml
 LAYOUT_CONFIG := signoff/capspyk_layout.toml
+BLOCKS_CONFIG := signoff/capspyk_blocks.toml
 GDS := build/layout/capspyk.gds
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -13,6 +14,7 @@ test:
 
 signoff: layout
 	signoff run $(LAYOUT_CONFIG)
+	signoff run $(BLOCKS_CONFIG)
 	signoff run $(CONFIG)
 
 pending:

@@ -15,9 +15,14 @@ itest vddn mem pwl(0 0 100n 0 110n {itest})
 cdac mem 0 {cdac}
 crails vddn 0 10f
 crailsl vddl 0 10f
-xcore mem level out outb outn weight weight weight weight foot vddn 0 capspyk_core
+xcore mem level out outb outn weight weight weight weight foot vddn vddl 0 capspyk_core
 xls out outn foot level spike vddl 0 capspyk_ls
 vweight weight 0 {vddl}
+
+* starting point as in the whole-ip fixture
+.ic v(mem)=0
+.option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20 noopiter
+.nodeset v(out)=0 v(outb)={vdd} v(outn)={vdd} v(level)=0 v(foot)=0 v(spike)=0
 
 * accelerator load
 cspike spike 0 2f

@@ -13,8 +13,8 @@
 .nodeset v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
 .nodeset v(xdut.outn)={vdd} v(xdut.level)=0 v(xdut.xcore.boost)={vdd} v(xdut.xcore.hold)=0
 .nodeset v(xdut.xcore.reset1)=0 v(xdut.xcore.reset2)=0 v(xdut.xcore.reset3)=0
-.nodeset v(xdut.foot)={code > 0.5 ? 0 : vdd} v(xdut.xcore.enable0)=0 v(xdut.xcore.enable1)=0 v(xdut.xcore.enable2)=0
-.nodeset v(xdut.xcore.enable3)=0 v(xdut.xcore.up1)={vdd} v(xdut.xcore.up2)={vdd} v(xdut.xcore.up3)={vdd/2}
+.nodeset v(xdut.foot)={code > 0.5 ? 0 : vddl} v(xdut.xcore.enable0)=0 v(xdut.xcore.enable1)=0 v(xdut.xcore.enable2)=0
+.nodeset v(xdut.xcore.enable3)=0 v(xdut.xcore.up1)={vddl} v(xdut.xcore.up2)={vddl} v(xdut.xcore.up3)={vddl/2}
 .nodeset v(xdut.xls.mirror)={vddl} v(xdut.xls.diode)={vddl-0.3} v(xdut.xls.levelb)={vddl}
 .nodeset v(xdut.xdac.source0)={vdd/2} v(xdut.xdac.source1)={vdd/2} v(xdut.xdac.source2)={vdd/2}
 .nodeset v(xdut.xdac.source3)={vdd/2} v(xdut.xdac.mid0)={vdd} v(xdut.xdac.mid1)={vdd}

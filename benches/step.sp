@@ -6,12 +6,11 @@ capspyk step bench
 set wr_singlescale
 set wr_vecnames
 
-* code spans, at least 35 us at code 15 for 10 cycles at slow
+* code spans, 35 us at code 15 for 10 cycles at slow
 let up1 = 25u
-let down1 = 60u
-let up2 = 85u
-let down2 = 120u
 let hold = 25u
+let span = 35u
+let down1 = up1 + span
 let edge = 1n
 let late = 0.97
 
@@ -22,23 +21,17 @@ let late = 0.97
 let logic = @vweight[dc]
 set high = "$&logic"
 let up1_end = up1 + edge
-let down1_end = down1 + edge
-let up2_end = up2 + edge
 set up1 = "$&up1"
-set down1 = "$&down1"
-set up2 = "$&up2"
 set up1_end = "$&up1_end"
-set down1_end = "$&down1_end"
-set up2_end = "$&up2_end"
 
-* first run, to the second falling edge
+* first run, to the first falling edge
 foreach bit 0 1 2 3
-  alter @vbit{$bit}[pwl] = [ 0 $high $up1 $high $up1_end 0 $down1 0 $down1_end $high $up2 $high $up2_end 0 ]
+  alter @vbit{$bit}[pwl] = [ 0 $high $up1 $high $up1_end 0 ]
 end
-tran 10n $&down2 0 10n
+tran 10n $&down1 0 10n
 
-* the first falling edge finds the cycle at any phase; the second moves to 97 % of a period after
-* the last cycle, late in the ramp, where the cut-off itself can kick mem over the trip
+* the first falling edge moves to 97 % of a period after the last cycle, late in the ramp, where
+* the cut-off itself can kick mem over the trip; the second finds the cycle at any phase
 let vh = 0.5*v(vddn)[length(v(vddn))-1]
 let t_early = -1
 let t_later = -1
@@ -46,21 +39,29 @@ let t_last = -1
 meas tran t_early when v(xdut.out)=$&vh rise=5
 meas tran t_later when v(xdut.out)=$&vh rise=10
 meas tran t_last when v(xdut.out)=$&vh rise=last
-if t_early < up1 or t_later < t_early or t_last < up2
-  echo "error: fewer than 10 membrane cycles in the first code 15 span, or none in the second"
+if t_early < up1 or t_later < t_early
+  echo "error: fewer than 10 membrane cycles in the first code 15 span"
   quit 1
 end
 let period = (t_later - t_early)/5
 let start = t_last - 1.5*period
 let t_before = -1
 meas tran t_before when v(xdut.out)=$&vh rise=1 td=$&start
-if t_before < up2 or t_before >= t_last
-  echo "error: no membrane cycle before the last one of the second code 15 span"
+if t_before < up1 or t_before >= t_last
+  echo "error: no membrane cycle before the last one of the first code 15 span"
   quit 1
 end
-let down2 = t_last + late*(t_last - t_before)
+let down1 = t_last + late*(t_last - t_before)
+let down1_end = down1 + edge
+let up2 = down1 + hold
+let up2_end = up2 + edge
+let down2 = up2 + span
 let down2_end = down2 + edge
 let tstop = down2 + hold
+set down1 = "$&down1"
+set down1_end = "$&down1_end"
+set up2 = "$&up2"
+set up2_end = "$&up2_end"
 set down2 = "$&down2"
 set down2_end = "$&down2_end"
 

@@ -846,7 +846,16 @@ def measure_step(directory):
     # every cycle of the run is judged, across the edges too
     cycles = cycle_times(wave)
     spikes = check_spikes(wave, cycles)
-    faults = [(fault.time, fault.describe()) for fault in spikes.faults]
+
+    # the cut-off may stop a cycle that starts within the allowance after a falling edge; it
+    # must then give no pulse at all, and a partial pulse stays a fault
+    falling = edges[1::2]
+    def aborted(fault):
+        since = fault.time - falling
+        return fault.cycle is not None and fault.text == "gave no pulse" and bool(
+            np.any((since >= 0) & (since < CUTOFF_ALLOWANCE)))
+    stopped = [fault for fault in spikes.faults if aborted(fault)]
+    faults = [(fault.time, fault.describe()) for fault in spikes.faults if not aborted(fault)]
     full = np.array([pulse.rise for pulse in pulses(wave, HALF) if pulse.top >= FULL_SWING])
 
     bounds = np.concatenate(([wave.start], edges, [wave.end]))
@@ -882,14 +891,17 @@ def measure_step(directory):
         top = share.max()
         spike_top = max(spike_top, top)
         if top >= PARTIAL_LEVEL:
-            above = opened
-            if share[0] < PARTIAL_LEVEL:
+            limit = f"(limit {PARTIAL_LEVEL * 100:g} %)"
+            if share[0] >= PARTIAL_LEVEL:
+                faults.append((opened, f"spike still up at {opened * 1e6:.6g} us, the end of the allowance in the "
+                                       f"{span}, and reaches {top * 100:.4g} % of vddl {limit}"))
+            else:
                 above = crossings(quiet.time, share, PARTIAL_LEVEL, rising=True)[0]
-            faults.append((above, f"spike at {above * 1e6:.6g} us reaches {top * 100:.4g} % of vddl in the {span} "
-                                  f"(limit {PARTIAL_LEVEL * 100:g} %)"))
+                faults.append((above, f"spike at {above * 1e6:.6g} us reaches {top * 100:.4g} % of vddl "
+                                      f"in the {span} {limit}"))
 
-    figures = {"pulse_errors": spikes.errors, "code0_cycles": code0_cycles,
-               "code15_cycles_min": min(code15_cycles)}
+    figures = {"pulse_errors": spikes.errors - len(stopped), "stopped_cycles": len(stopped),
+               "code0_cycles": code0_cycles, "code15_cycles_min": min(code15_cycles)}
     if len(delays) == len(code15_cycles):
         figures["first_cycle_us"] = max(delays) * 1e6
     figures["code0_spike_pct"] = spike_top * 100

@@ -82,9 +82,9 @@ The whole circuit still moves about 2.1 fC a cycle at tt (codes bench, rate15_mh
 rate at code 15 misses the specification's 1 MHz at typical. It stays listed as unmet.
 
 Three attempts are recorded for this row. The first core gave 0.73 MHz at 1.5 nA in the core bench.
-The second (the present core, with the narrow DAC) gives 0.670 MHz in the whole circuit (codes
+The second (the core of the first circuit, with the narrow DAC) gave 0.670 MHz in the whole circuit (codes
 bench, tt), and 0.683 MHz with the lighter level shifter input described below. The third was a
-search over the core in the core_next bench at tt, slow and fast with 4.3 fF of DAC and wire load on
+search over the core in a variant of the core bench (since removed) at tt, slow and fast with 4.3 fF of DAC and wire load on
 mem, summarised below. No variant with the reset to vss moved less than 2.2 fC a cycle at tt,
 because the clamp and not the reset current sets the charge. The candidate of that search (inverter
 1 with an nMOS of 0.15 x 2 um and a pMOS of 0.30 x 0.25 um) shortens the out-high time at slow from
@@ -119,10 +119,11 @@ bench, slow).
 Core leakage at fast
 ~~~~~~~~~~~~~~~~~~~~
 
-At code 0 the core draws about 6.5 nA from vddn at fast (core_next bench, test current 0). The off
-current of MP2 with its forward-biased well and of the L 0.5 um nMOS of inverter 1 (the reverse
-short-channel effect that makes it strong at slow also makes it leak at fast) carry most of it.
-The idle bench at fast reads 3.18 nW from vddn. It is open with the standby row.
+In the first circuit the core drew about 6.5 nA from vddn at code 0 and fast (a core bench variant
+with a test current of 0, since removed). The off current of MP2 with its forward-biased well and
+of the L 0.5 um nMOS of inverter 1 (the reverse short-channel effect that makes it strong at slow
+also makes it leak at fast) carried most of it. The idle bench at fast read 3.18 nW from vddn.
+The code 0 cut-off below removes both.
 
 Whole-circuit benches
 ---------------------
@@ -170,14 +171,30 @@ Standby with the load buffer on vddl
 The locked corners name vddl the supply of the level shifter and the buffer, so the benches feed
 sg13g2_buf_1 from vddl and count it. Its standby at fast is 3.6 nA at 1.32 V (devices bench,
 buf1_standby_pa), which is 4.75 nW. The 1 nA of iref at 0.40 V adds 0.40 nW, so the row's 5 nW is
-exceeded before any device of the IP draws current. Attempt 1 is the present circuit: 9.91 nW at
-fast (idle bench), of which vddl carries 6.73 nW (buffer and level shifter) and vddn 3.18 nW. The
-row stays unmet with this figure.
+exceeded before any device of the IP draws current. The row stays unmet, and the idle bench
+prints the IP's own share (p_ip_nw, the total less the buffer and the reference) beside it. Three
+attempts were made, all in the idle bench at fast on the schematic.
+
+=========================================================  ========  ==========
+attempt                                                    total     IP's own
+=========================================================  ========  ==========
+1: first circuit, core pMOS wells on vss                   9.91 nW   4.8 nW
+2: wells on foot, lifted to vddn at code 0                 8.84 nW   3.66 nW
+3: as 2, with inverter 1, inverter 3 and the level         5.82 nW   0.65 nW
+   shifter's out input sourced from foot
+=========================================================  ========  ==========
+
+In attempt 2 the forward-biased wells stop leaking at code 0, but the L 1 um nMOS of inverter 1
+and of the third inverter, off with vddn across them, still carry about 3 nA each. Attempt 3
+puts their sources on foot as well, so at code 0 they have no voltage across them. The two
+minimum nMOS in series on each weight bit and the series pMOS that lift foot leak about 0.1 nA
+together. The neuron cannot fire at code 0 then, because inverter 1 has no pull-down, and out
+and spike stay low.
 
 Search for a lower charge per cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The variants below were run in the core_next bench, which drives mem from an ideal test current
+The variants below were run in that core bench variant, which drives mem from an ideal test current
 with 4.3 fF to ground for the DAC drains and the membrane wire, and loads the core with the level
 shifter, the load buffer and 2 fF. The charge per cycle is the test current times the period less
 the out-high time.

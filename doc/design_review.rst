@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification and the locked limits, and each fault below was worked
 as a concrete case. The table keeps the failing case, its severity, the fix, and the test or run
 that covers it. Where the covering run belongs to a later step of the sequence (corners and
-crossings, layout, model), the step is named.
+crossings, layout, model), the step is named. Cases R1 to R7, S1 and S2 came from the review of the
+first plan, and R8 to R19 from the review of the first whole circuit and of the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -79,3 +80,89 @@ crossings, layout, model), the step is named.
      - The crossings add ss with cap bcs and ff with cap wcs at codes 1 and 15. At ss with the
        smaller Cf the span reads 7.79, short of 10 as at the slow corner, and is listed.
      - make crossings (design notes, section Crossings); signoff/pending
+   * - R8
+     - Code 15 at tt: a cycle moves C_mem x V_trip + Cf x vddn (2.1 fC), 2.8 times Cf x vddn,
+       because the reset clamps mem at vss before inverter 1 follows and out then kicks mem below
+       vss. Code 15 reached 0.683 MHz.
+     - high
+     - Hold path (xmk, xmh) that keeps mem at vss through the kick, enables driven from level, a
+       weak inverter 1 pull-up with a recovery boost. The codes bench prints the charge and its
+       terms. 1.2 fC at code 15 and tt on the schematic (1.16 MHz). The drawn IP adds about 3 fF
+       of wiring at mem and reads about 0.85 MHz, so the row stays listed.
+     - codes bench (rate15_typ, q_c15_fc, cmem_c15_ff, vtrip_c15_mv, vlow_c15_mv); design notes,
+       sections Revised core and Core variants
+   * - R9
+     - Code 8 at slow: the first circuit spent 1.4 us a cycle outside the ramp, so span (7.82) and
+       function (4 spikes) missed.
+     - high
+     - Recovery boost, level shifter on outn, lighter outb. The slow overhead is still about
+       0.9 us on the schematic, and the trip of inverter 1 at ss and 0 C stays near 0.2 V, so
+       span and function at slow remain listed with their figures.
+     - codes bench (span, overhead_before_c15_us, overhead_after_c15_us); function bench at slow
+   * - R10
+     - Power-up at slow, code 15: spike stays high while out rises four times under it, and the
+       start-up figure only looked for the first full-swing pulse.
+     - high
+     - The start-up measurement judges every membrane cycle from power-up and fails, naming the
+       cycle, on a missing or shared pulse. With the hold path each cycle ends only after its
+       pulse, and no cycle shares a pulse at tt or fast.
+     - startup bench at every corner; test_startup_merged_pulse_fails and the other start-up
+       tests
+   * - R11
+     - Code 0 at 6 % of the code 1 rate gives about 2.7 cycles in the old window and passes, and a
+       lone or last cycle is never judged.
+     - medium
+     - The code 0 window is 100 code 1 periods, at least 4 cycles at 5 %, and every cycle of every
+       window is judged.
+     - codes bench (code0, one_pulse); tests of the code 0 path in tests/test_measure.py
+   * - R12
+     - Code 0 at sf, 70 C: mem creeps above the trip and the vddn current grows.
+     - medium
+     - At code 0 the weight cut-off lifts foot, so inverter 1 has no pull-down and the neuron
+       cannot fire wherever mem parks. The parking level is printed against the trip.
+     - make crossings (code0_sf, code0_fs); the idle window opens once mem has parked
+   * - R13
+     - Code 0 at fast: the IP's own standby is 4.8 nW on top of the load's 5.15 nW.
+     - medium
+     - Code 0 cut-off through foot (three recorded attempts in the design notes). The idle bench
+       prints the IP's share beside the total. The row stays out of reach with this load.
+     - idle bench at fast (standby, p_ip_nw, p_load_nw)
+   * - R14
+     - A rejected core candidate sat in the product tree.
+     - low
+     - Removed. The design notes keep its figures.
+     - reading the tree
+   * - R15
+     - Code 15 at tt with exactly 1.3 fC: the rate target needs 1.1 fC and a separate 0.1 us
+       overhead budget.
+     - high
+     - Budgets taken as revised. The codes bench prints the charge and the overhead.
+     - codes bench (q_c15_fc, overhead_c15_us)
+   * - R16
+     - The charge budget could not be met with 93 % of the kick left on mem.
+     - high
+     - Hold path, as in R8. The lowest mem at code 15 and tt is about -19 mV against -85 mV.
+       The hold path bypasses MN3 during the ramp, so the enable stack alone sets the leakage out
+       of mem.
+     - codes bench (vlow_c15_mv); make crossings (mismatch_fast_code1)
+   * - R17
+     - Standby and the slow overhead ruled each other out with every stage gated in the 0.3 V
+       domain.
+     - high
+     - Four weight-gated footer stacks pull foot to vss when any bit is set, and series pMOS
+       from vddl lift it at code 0. A clamp (xmnz) holds out low at code 0. The step bench changes
+       the code 0 to 15 and back, with the falling edge placed late in a cycle.
+     - step bench (pulse_errors, code0_cycles); idle bench at fast
+   * - R18
+     - The corrected start-up figure still passed a merged pulse at 3 us followed by clean cycles.
+     - high
+     - The figure is the first pulse and the measurement fails on any missing or shared pulse
+       from power-up on.
+     - test_startup_merged_pulse_fails (a merged pulse at 3 us followed by clean cycles); startup
+       bench at tt, slow and fast
+   * - R19
+     - The plan's bench text put the load buffer on its own source.
+     - medium
+     - The buffer runs from vddl through its own 0 V ammeter, and the idle and active benches
+       print its share.
+     - idle and active benches (p_load_nw, p_ip_nw)

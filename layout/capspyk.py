@@ -223,7 +223,7 @@ def draw_dac(sheet, x0, y0):
     exit_x = xs[count] + 0.75
     sheet.box("metal1", xs[1] + 0.07, mem_y - 0.08, exit_x, mem_y + 0.08)
     sheet.via(exit_x, mem_y, pads=("metal1",))
-    sheet.wire("metal2", 0.2, (exit_x - 0.05, mem_y), (east + 0.6, mem_y))
+    sheet.wire("metal2", 0.2, (exit_x - 0.05, mem_y), (east + 0.34, mem_y))
 
     # sources to metal3 tracks over the reference rows
     collectors = {bit: xs[0] - 1.9 - TRACK_PITCH * bit for bit in range(4)}
@@ -253,7 +253,7 @@ def draw_dac(sheet, x0, y0):
     sheet.box("nwell", west - 1.25, y0 - 0.31, east + 0.35, top + 0.31)
 
     return {
-        "mem": db.DPoint(east + 0.6, mem_y),
+        "mem": db.DPoint(east + 0.34, mem_y),
         "well": east + 0.35,
         "ring": east - 0.2,
         "iref": db.DPoint(iref_x, top + 0.4),
@@ -264,26 +264,26 @@ def draw_dac(sheet, x0, y0):
     }
 
 
-# bit rows under the dac, bit 0 at the top, west to east: the two switches of the dac (xsw), the nMOS
-# pair of the code 0 cut-off (xme) and its series pMOS (xmq). One metal1 line carries w to every gate of a row.
-BITS = {"xswb": (0.15, 0.13), "xswa": (0.15, 0.13), "xmeb": (0.15, 0.13), "xmea": (0.15, 0.13), "xmq": (0.15, 0.13)}
+# bit rows under the dac, bit 0 at the top, west to east: the two switches of the dac (xsw) and the nMOS
+# pair of the code 0 cut-off (xme). One metal1 line carries w to every gate of a row and on to its xmq.
+BITS = {"xswb": (0.15, 0.13), "xswa": (0.15, 0.13), "xmeb": (0.15, 0.13), "xmea": (0.15, 0.13)}
 BIT_PITCH = 1.1
 
 
 def draw_bits(sheet, west, top, collectors, ring_y, rails):
-    """Rows start at west below top. Returns the port points and the bus places."""
-    rows, weights = [], {}
+    """Rows start at west below top. Returns the port points, the bus places and the ends of the w lines."""
+    rows, weights, lines = [], {}, []
     port_x = min(x for x, _ in collectors.values()) - 0.4
     for bit in range(4):
         y = top - 0.3 - BIT_PITCH * bit
         x, row = west, {}
         for name, (w, l) in BITS.items():
-            gap = 0.7 if name == "xmea" else 0.3
-            row[name] = sheet.device("pmos" if name == "xmq" else "nmos", w, l, x, y)
-            x = row[name].activ.right + gap
+            row[name] = sheet.device("nmos", w, l, x, y)
+            x = row[name].activ.right + 0.3
         pads = [device.gate() for device in row.values()]
         sheet.wire("metal1", 0.26, (port_x - 0.2, pads[0].y), pads[-1])
         weights[f"w{bit}"] = db.DPoint(port_x, pads[0].y)
+        lines.append(pads[-1])
         for first, second in (("xswb", "xswa"), ("xmeb", "xmea")):
             a, b = row[first].right, row[second].left
             sheet.box("metal1", a.x - 0.08, a.y - 0.155, b.x + 0.08, b.y + 0.155)
@@ -297,63 +297,73 @@ def draw_bits(sheet, west, top, collectors, ring_y, rails):
         sheet.wire("metal2", 0.2, (collector, min(heights) - 0.05), (collector, max(heights) + 0.05))
         rows.append(row)
 
-    # xmq chain from vddn to foot; the links alternate sides so that no two meet
-    for bit in range(3):
-        side = 1 if bit % 2 == 0 else 0
-        start, end = rows[bit]["xmq"].ends[side], rows[bit + 1]["xmq"].ends[side]
-        sheet.via(start.x, start.y)
-        sheet.via(end.x, end.y)
-        sheet.wire("metal2", 0.2, start, end)
-    first, last = rows[0]["xmq"], rows[-1]["xmq"]
-    sheet.box("nwell", first.activ.left - 0.31, last.activ.bottom - 0.31, first.activ.right + 0.31, top + 0.62)
-    # pSD joins the implant of the dac above, because the gap between them would be too narrow
-    sheet.box("psd", first.activ.left - 0.18, first.activ.top, first.activ.right + 0.18, top + 0.62)
-
-    # supplies and foot
-    for point in (first.left, rows[0]["xswa"].right):
-        sheet.via(point.x, point.y)
-        sheet.via(point.x, ring_y, pads=("metal2",))
-        sheet.wire("metal2", 0.2, point, (point.x, ring_y))
-    x = rows[0]["xswa"].right.x
-    sheet.wire("metal2", 0.2, (x, rows[-1]["xswa"].right.y), (x, ring_y))
-    foot = last.left
-    sheet.via(foot.x, foot.y)
-    buses = [(foot.x, foot.y, rails["foot"]),
-             (rows[0]["xmea"].right.x, rows[0]["xmea"].right.y, rails["foot"]),
+    # vddn, foot and vss
+    point = rows[0]["xswa"].right
+    sheet.via(point.x, point.y)
+    sheet.via(point.x, ring_y, pads=("metal2",))
+    sheet.wire("metal2", 0.2, (point.x, rows[-1]["xswa"].right.y), (point.x, ring_y))
+    buses = [(rows[0]["xmea"].right.x, rows[0]["xmea"].right.y, rails["foot"]),
              (rows[0]["xmeb"].left.x, rows[0]["xmeb"].left.y, rails["vss"])]
     for x, y, rail in buses:
         sheet.wire("metal2", 0.2, (x, y), (x, rail))
         sheet.via(x, rail)
-    return {"foot": rows[0]["xmea"].right.x, "vss": rows[0]["xmeb"].left.x, **weights}
+    return {"foot": rows[0]["xmea"].right.x, "vss": rows[0]["xmeb"].left.x, "lines": lines, **weights}
 
 
-# core reset row, west to east
+# core reset row, west to east; xmk and xmn3 share the mem drain
 CORE_ROW = {"xmk": (0.15, 0.13), "xmn3": (0.3, 1.0), "xms1": (0.15, 0.13), "xmh": (0.15, 0.5),
             "xmnb": (0.15, 0.13), "xms2": (0.15, 0.13), "xms3": (0.15, 0.13)}
-# core columns, one gate down each: inverter 1 with the boost pMOS, inverter 2, the outn inverter
+# east of the mem line, one gate down each: inverter 2, the outn inverter
 CORE_COLUMNS = [
-    {"xmp1": (0.15, 0.13), "xmn1": (0.15, 1.0), "xmpb": (0.3, 0.25)},
     {"xmn2": (0.15, 1.0), "xmp2": (0.6, 0.25)},
     {"xmn4": (0.15, 1.0), "xmp4": (0.3, 0.25)},
 ]
 COLUMN_PITCH = 2.2
+CLAMP = (0.15, 1.0)
 CF = (1.15, 1.15)
+ROW_DROP = 2.0
 
 
-def draw_core(sheet, x0, y0):
-    """Places the reset row from x0, y0 and the columns above it, with Cf to the west."""
-    row, x = {}, x0
+def draw_core(sheet, mem, well):
+    """Runs the mem line east from mem, outside the dac well edge at well, with the reset row below it."""
+    y3 = mem.y
+
+    # mem line: one poly strip through xmp1 in a bump of the dac well, xmn1 in the gap between the
+    # wells and xmpb in the foot well
+    def hang(kind, w, l, x):
+        offset = (0.37 if w < 0.3 else 0.34) + l / 2
+        return sheet.device(kind, w, l, x, y3 - offset, turned=True)
+
+    mp1 = hang("pmos", 0.15, 0.13, mem.x + 0.32)
+    bump = mp1.activ.right + 0.31
+    mn1 = hang("nmos", 0.15, 1.0, bump + 0.31)
+    mpb = hang("pmos", 0.3, 0.25, bump + 1.8 + 0.31)
+    mem_x = mn1.activ.right + 0.3
+    sheet.box("nwell", well - 0.1, mp1.activ.bottom - 0.31, bump, mp1.activ.top + 0.31)
+    sheet.box("poly", mem.x - 0.15, y3 - 0.065, mpb.poly.left + 0.01, y3 + 0.065)
+    sheet.box("poly", mem.x - 0.15, y3 - 0.15, mem.x + 0.15, y3 + 0.15)
+    sheet.box("poly", mn1.poly.right - 0.01, y3 - 0.15, mem_x + 0.15, y3 + 0.15)
+    sheet.contact(mem.x, y3)
+    sheet.contact(mem_x, y3)
+
+    # reset row, hung below the line so that the shared drain stands under the mem contact
+    row_unit = sheet.extent(sheet.pcell("nmos", w="0.15u", l="0.13u", ng="1"), "activ").width()
+    row, x, y0 = {}, mem_x - row_unit - 0.15, y3 - ROW_DROP
     for name, (w, l) in CORE_ROW.items():
         row[name] = sheet.device("nmos", w, l, x, y0)
         x = row[name].activ.right + 0.3
     for first, second in (("xmk", "xmn3"), ("xmn3", "xms1"), ("xms1", "xmh"), ("xms2", "xms3")):
         a, b = row[first].right, row[second].left
         sheet.box("metal1", a.x - 0.08, a.y - 0.155, b.x + 0.08, b.y + 0.155)
-    mem_x = (row["xmk"].activ.right + row["xmn3"].activ.left) / 2
+    sheet.wire("metal1", 0.16, (mem_x, row["xmk"].right.y), (mem_x, y3))
     level = [row[name].gate("down", reach=0.6) for name in ("xmk", "xms1", "xmnb", "xms2", "xms3")]
-    out_gate, outb_gate = row["xmn3"].gate("up"), row["xmh"].gate("up")
     level_end = db.DPoint(row["xms3"].activ.right + 0.5, level[0].y)
     sheet.wire("metal1", 0.26, level[0], level_end)
+    # the out contact keeps to the far end of the long gate, away from the mem drain
+    pad = row["xmn3"].gate("up")
+    out_gate = db.DPoint(pad.x + 0.35, pad.y)
+    sheet.wire("metal1", 0.26, pad, out_gate)
+    outb_gate = row["xmh"].gate("up")
 
     # reset2 and hold under the row
     junction = db.DPoint((row["xms1"].activ.right + row["xmh"].activ.left) / 2, row["xms1"].right.y)
@@ -368,41 +378,44 @@ def draw_core(sheet, x0, y0):
         sheet.box("metal2", point.x - 0.105, point.y - 0.55, point.x + 0.105, point.y + 0.145)
     sheet.wire("metal3", 0.2, hold_west, (hold_west.x, y0 - 0.75), (hold_east.x, y0 - 0.75), hold_east)
 
-    # columns: foot well row, gate pads, nMOS row, vddn well row
-    y3, y2, y1 = y0 + 1.6, y0 + 3.3, y0 + 4.62
-    pads_y, vddn_y, foot_y, vss_y, top_y = y0 + 2.75, y0 + 1.25, y0 + 3.95, y0 + 4.5, y0 + 5.6
-    gate_a = mem_x + 0.6
+    # columns: foot well row, gate pads, nMOS row
+    y2 = y3 + 1.7
+    pads_y, vddn_y, foot_y, vss_y, top_y = y3 + 1.15, y3 - 0.35, y3 + 2.35, y3 + 3.45, y3 + 4.0
     columns = []
     for index, devices in enumerate(CORE_COLUMNS):
-        gate_x = gate_a + COLUMN_PITCH * index
+        gate_x = mem_x + 0.6 + COLUMN_PITCH * (index + 1)
         placed = {}
         for name, (w, l) in devices.items():
-            # xmp1 stands in the vddn well, every other pMOS in the foot well
-            y = {"xmp1": y1, "xmn1": y2, "xmn2": y2, "xmn4": y2}.get(name, y3)
             kind = "nmos" if name.startswith("xmn") else "pmos"
             offset = (0.37 if w < 0.3 else 0.34) + l / 2
-            placed[name] = sheet.device(kind, w, l, gate_x - offset, y)
+            placed[name] = sheet.device(kind, w, l, gate_x - offset, y2 if kind == "nmos" else y3)
         ordered = sorted(placed.values(), key=lambda device: device.activ.bottom)
         narrow = min(device.l for device in ordered) / 2
         sheet.box("poly", gate_x - narrow, ordered[0].poly.top - 0.05, gate_x + narrow, ordered[-1].poly.bottom + 0.05)
         sheet.box("poly", gate_x - 0.15, pads_y - 0.15, gate_x + 0.15, pads_y + 0.15)
         sheet.contact(gate_x, pads_y)
         columns.append((gate_x, placed))
-    (gate_a, a), (gate_b, b), (gate_c, c) = columns
-    mn1, mpb, mp1 = a["xmn1"], a["xmpb"], a["xmp1"]
+    (gate_b, b), (gate_c, c) = columns
     mn2, mp2, mn4, mp4 = b["xmn2"], b["xmp2"], c["xmn4"], c["xmp4"]
 
-    # outb
-    sheet.wire("metal1", 0.16, mn1.right, (mn1.right.x, pads_y))
-    sheet.wire("metal1", 0.26, (mn1.right.x, pads_y), (gate_b, pads_y))
-    sheet.via(mn1.right.x, mn1.right.y)
-    sheet.via(mp1.right.x, mp1.right.y)
-    sheet.wire("metal2", 0.31, mn1.right, (mn1.right.x, mp1.right.y), mp1.right)
-    outb_x = gate_a + 1.1
-    sheet.via(outb_x, pads_y, pads=("metal2",))
+    # code 0 clamp over inverter 2, its gate pad on the foot rail
+    mnz = sheet.device("nmos", *CLAMP, mn2.activ.left, foot_y + 0.42)
+    mnz.gate("down")
+    sheet.via(mnz.right.x, mnz.right.y)
+    sheet.via(mn2.right.x, mn2.right.y)
+    sheet.wire("metal2", 0.2, mnz.right, mn2.right)
+    sheet.wire("metal1", 0.16, mnz.left, (mnz.left.x, vss_y))
+
+    # outb over the line, then down to the reset row on metal2
+    outb_y = y3 + 0.75
+    outb_x = mpb.activ.right + 0.55
+    sheet.wire("metal1", 0.16, mp1.ends[1], (mp1.ends[1].x, outb_y), (outb_x, outb_y))
+    sheet.wire("metal1", 0.31, (outb_x, outb_y), (outb_x, pads_y))
+    sheet.wire("metal1", 0.26, (outb_x, pads_y), (gate_b, pads_y))
+    sheet.via(outb_x, outb_y)
     sheet.via(outb_gate.x, outb_gate.y)
     sheet.via(row["xmnb"].left.x, row["xmnb"].left.y)
-    sheet.wire("metal2", 0.2, (outb_x, pads_y), (outb_x, outb_gate.y), (row["xmnb"].left.x, outb_gate.y), row["xmnb"].left)
+    sheet.wire("metal2", 0.2, (outb_x, outb_y), (outb_x, outb_gate.y), (row["xmnb"].left.x, outb_gate.y), row["xmnb"].left)
 
     # out and outn
     for lower, upper in ((mn2, mp2), (mn4, mp4)):
@@ -412,71 +425,74 @@ def draw_core(sheet, x0, y0):
     outn = db.DPoint(mn4.right.x, pads_y)
     sheet.via(outn.x, outn.y, "metal1", "metal4")
 
-    # boost
-    boost, target = mpb.right, row["xmnb"].right
+    # boost, down across the line and along under it
+    boost, target = mpb.ends[1], row["xmnb"].right
+    boost_y = y3 - 0.85
     sheet.via(boost.x, boost.y, "metal1", "metal3")
     sheet.via(target.x, target.y, "metal1", "metal3")
-    sheet.wire("metal3", 0.2, boost, (target.x, boost.y), target)
+    sheet.wire("metal3", 0.2, boost, (boost.x, boost_y), (target.x, boost_y), target)
 
-    # supplies, foot and wells
-    sheet.box("metal1", gate_a - 1.28, vddn_y - 0.15, mp4.left.x + 0.2, vddn_y + 0.15)
-    for device in (mpb, mp2, mp4):
+    # vddn: xmp1 to the dac ring, the foot well rail down from the top on metal3
+    low = mp1.ends[0]
+    sheet.wire("metal1", 0.26, low, (low.x, y3 - 0.6), (well - 0.45, y3 - 0.6))
+    sheet.box("metal1", mpb.ends[0].x - 0.15, vddn_y - 0.15, mp4.left.x + 0.2, vddn_y + 0.15)
+    for device in (mp2, mp4):
         sheet.wire("metal1", 0.16, device.left, (device.left.x, vddn_y))
-    sheet.wire("metal1", 0.16, (gate_a - 1.2, vddn_y), (gate_a - 1.2, top_y))
-    sheet.wire("metal1", 0.3, (gate_a - 1.2, top_y), (mp1.left.x, top_y))
-    sheet.wire("metal1", 0.16, mp1.left, (mp1.left.x, top_y))
+    drop_x = mn2.right.x + 0.55
+    for y in (vddn_y, top_y):
+        sheet.via(drop_x, y, "metal1", "metal3")
+    sheet.wire("metal3", 0.2, (drop_x, vddn_y), (drop_x, top_y))
+
+    # foot
     tie_x = mp4.activ.right + 0.8
     sheet.tie("ntap1", tie_x, y3)
     east = tie_x + 2.2
-    sheet.box("metal1", mn1.left.x - 0.08, foot_y - 0.15, east, foot_y + 0.15)
+    foot_x = mn1.left.x - 0.4
+    sheet.wire("metal1", 0.16, mn1.ends[0], (foot_x, mn1.ends[0].y))
+    sheet.via(foot_x, mn1.ends[0].y)
+    sheet.via(foot_x, foot_y)
+    sheet.wire("metal2", 0.2, (foot_x, mn1.ends[0].y), (foot_x, foot_y))
+    sheet.box("metal1", foot_x - 0.155, foot_y - 0.15, east, foot_y + 0.15)
     sheet.wire("metal1", 0.3, (tie_x + 0.5, y3 + 0.5), (tie_x + 0.5, foot_y))
-    for device in (mn1, mn4):
-        sheet.wire("metal1", 0.16, device.left, (device.left.x, foot_y))
+    sheet.wire("metal1", 0.16, mn4.left, (mn4.left.x, foot_y))
+    sheet.box("nwell", mpb.activ.left - 0.31, y3 - 0.31, tie_x + 1.24, y3 + 0.91)
+
+    # vss
     sheet.via(mn2.left.x, mn2.left.y)
     sheet.via(mn2.left.x, vss_y)
     sheet.wire("metal2", 0.2, mn2.left, (mn2.left.x, vss_y))
     sheet.box("metal1", mn2.left.x - 0.155, vss_y - 0.15, east, vss_y + 0.15)
-    sheet.box("nwell", mpb.activ.left - 0.31, y3 - 0.31, tie_x + 1.24, y3 + 0.91)
-    sheet.box("nwell", mp1.activ.left - 1.0, y1 - 0.31, mp1.activ.right + 0.31, y1 + 0.61)
     row_vss = row["xms3"].right
     sheet.via(row_vss.x, row_vss.y, "metal1", "metal3")
 
-    # mem and Cf
-    sheet.wire("metal1", 0.26, (gate_a, pads_y), (mem_x, pads_y))
-    sheet.via(mem_x, pads_y)
-    sheet.via(mem_x, row["xmk"].right.y)
-    sheet.wire("metal2", 0.2, (mem_x, row["xmk"].right.y), (mem_x, pads_y))
-    entry_y = y0 + 1.6
+    # Cf over the start of the line
     width, length = CF
-    island = db.DPoint(mem_x - 1.7, entry_y)
-    cf_x, cf_y = island.x - width / 2, entry_y + 1.4
+    cf_x, cf_y = mem.x - width / 2, y3 + 1.4
     cap = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
     sheet.cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(cf_x, cf_y)))
-    sheet.box("topmetal1", island.x - 0.82, entry_y - 0.63, island.x + 0.82, cf_y + length + 0.055)
-    sheet.box("topvia1", island.x - 0.21, entry_y - 0.21, island.x + 0.21, entry_y + 0.21)
-    sheet.box("metal5", island.x - 0.31, entry_y - 0.31, island.x + 0.31, entry_y + 0.31)
-    sheet.via(island.x, entry_y, "metal2", "metal5", pads=("metal3", "metal4"))
-    sheet.wire("metal2", 0.2, (island.x - 0.6, entry_y), (mem_x, entry_y))
+    sheet.box("topmetal1", mem.x - 0.82, y3 - 0.63, mem.x + 0.82, cf_y + length + 0.055)
+    sheet.box("topvia1", mem.x - 0.21, y3 - 0.21, mem.x + 0.21, y3 + 0.21)
+    sheet.box("metal5", mem.x - 0.31, y3 - 0.31, mem.x + 0.31, y3 + 0.31)
+    sheet.via(mem.x, y3, "metal1", "metal5", pads=("metal1", "metal2", "metal3", "metal4"))
 
-    # out to the bottom plate
+    # out from the bottom plate
     sheet.via(out_top.x, out_top.y, "metal1", "metal5")
     sheet.via(out_gate.x, out_gate.y, "metal1", "metal5")
     link_y = cf_y - 0.4
-    sheet.wire("metal5", 0.31, out_top, (out_top.x, link_y), (out_gate.x, link_y), out_gate)
-    sheet.box("metal5", cf_x + width + 0.6, link_y - 0.2, out_gate.x, link_y + 0.2)
+    sheet.box("metal5", cf_x + width + 0.6, link_y - 0.2, out_top.x, link_y + 0.2)
+    sheet.wire("metal5", 0.31, (out_top.x, link_y), (out_top.x, out_gate.y), out_gate)
 
     return {
-        "mem": db.DPoint(island.x - 0.5, entry_y),
+        "mem": mem,
         "out": out_gate,
-        "outb": db.DPoint(outb_x, pads_y),
+        "outb": db.DPoint(outb_x, outb_y),
         "outn": outn,
         "level": level_end,
         "foot": db.DPoint(east - 0.3, foot_y),
         "vss": db.DPoint(east - 0.9, vss_y),
         "row_vss": row_vss,
         "bottom": y0 - 1.4,
-        "vddn": db.DPoint(gate_a - 1.2, top_y),
-        "well": mp1.activ.left - 1.0,
+        "vddn": db.DPoint(drop_x, top_y),
         "east": east,
     }
 
@@ -592,10 +608,49 @@ def draw_ls(sheet, x0, y0):
         "foot": foot,
         "spike": db.DPoint(spike.x, spike_y),
         "east": tie_x + 1.24,
+        "west": x0,
+        "row": y0,
+        "source": db.DPoint(mp6.left.x, contact_y),
+        "substrate": x0 - 0.9,
         "bottom": min(pad.y, y0 - 0.6),
         "vddl": db.DPoint(x0 + 0.2, vddl_y),
         "vss": db.DPoint(mn5.activ.right + 0.4, vss_y),
     }
+
+
+# series pMOS of the code 0 cut-off, west of xmp6 in the level shifter row and its vddl well
+CUTOFF = (0.15, 0.13)
+
+
+def draw_cutoff(sheet, ls, lines, foot_y):
+    """Places xmq0 to xmq3 westward from xmp6 and gates them from the w lines that end at lines."""
+    w, l = CUTOFF
+    y0, contact_y = ls["row"], ls["source"].y
+    unit = sheet.extent(sheet.pcell("pmos", w=f"{w}u", l=f"{l}u", ng="1"), "activ").width()
+    # xmq0 stands back from xmp6, so that the w0 line ends clear of the substrate tie
+    right = ls["substrate"] - 0.5 + unit / 2
+    chain = []
+    for bit in range(4):
+        chain.append(sheet.device("pmos", w, l, right - unit, y0))
+        right -= unit + LS_GAP
+    links = [(chain[0].right, ls["source"])] + [(chain[bit + 1].right, chain[bit].left) for bit in range(3)]
+    for west, east in links:
+        sheet.box("metal1", west.x - 0.08, contact_y - 0.155, east.x + 0.08, contact_y + 0.155)
+
+    for device, line in zip(chain, lines):
+        pad = device.gate("up", reach=0.45)
+        sheet.wire("metal1", 0.26, line, (pad.x, line.y))
+        sheet.via(pad.x, line.y)
+        sheet.via(pad.x, pad.y)
+        sheet.wire("metal2", 0.31, (pad.x, line.y), pad)
+
+    foot = chain[-1].left
+    sheet.via(foot.x, foot.y)
+    sheet.via(foot.x, foot_y)
+    sheet.wire("metal2", 0.2, foot, (foot.x, foot_y))
+    west = chain[-1].activ.left
+    sheet.box("psd", west - 0.18, y0 - 0.3, ls["west"], y0 + 0.6)
+    sheet.box("nwell", west - 0.31, y0 - 0.31, ls["west"], y0 + 0.61)
 
 
 def build():
@@ -607,18 +662,16 @@ def build():
     # the foot and vddl wells keep 1.8 um of substrate from the vddn wells
     dac = draw_dac(sheet, 0, 0)
     well = dac["well"]
-    core = draw_core(sheet, well + 1.0, dac["mem"].y - 1.6)
+    core = draw_core(sheet, dac["mem"], well)
     ls = draw_ls(sheet, well + 2.15, core["bottom"] - 6.8)
     rails = {"vss": ls["bottom"] - 0.5, "foot": ls["bottom"] - 1.0}
     bits = draw_bits(sheet, max(x for x, _ in dac["collectors"].values()) + 0.5, dac["floor"] - 0.31,
                      dac["collectors"], dac["ring_y"], rails)
+    draw_cutoff(sheet, ls, bits["lines"], rails["foot"])
 
-    # vddn well of xmp1 joins the dac well
-    sheet.box("nwell", well - 0.1, core["vddn"].y - 1.21, core["well"] + 0.1, core["vddn"].y - 0.29)
     sheet.wire("metal1", 0.3, core["vddn"], (dac["ring"], core["vddn"].y))
 
-    # mem, out, outn and level
-    sheet.wire("metal2", 0.2, dac["mem"], core["mem"])
+    # out, outn and level
     for name, metal in (("out", "metal2"), ("outn", "metal4")):
         start, end = core[name], ls[name]
         bend = end.y + 0.8

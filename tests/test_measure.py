@@ -715,14 +715,45 @@ def test_step_out_still_high_after_the_allowance(tmp_path):
     assert "out still high at 42.0005 us, the end of the allowance in the code 0 span from 40.0005 us" in str(fault)
 
 
-def test_step_cycle_at_the_falling_edge_without_its_pulse(tmp_path):
-    # the allowance lets a cycle under way finish, but not without its pulse
+def test_step_spike_still_up_after_the_allowance(tmp_path):
+    # out of the cycle at 41.8 us falls in time, its 300 ns pulse does not
+    spikes = [(start + 20e-9, 300e-9 if start == 41.8e-6 else 50e-9, 1.0) for start in FIRST_SPAN + [41.8e-6]]
+    spikes += [(start + 20e-9, 50e-9, 1.0) for start in SECOND_SPAN]
+    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + [41.8e-6] + SECOND_SPAN, spikes=spikes))
+    assert fault.figures["code0_cycles"] == 0
+    assert fault.figures["pulse_errors"] == 0
+    assert "1 fault over" in str(fault)
+    assert "spike still up at 42.0005 us, the end of the allowance in the code 0 span from 40.0005 us" in str(fault)
+
+
+def test_step_cycle_stopped_at_the_falling_edge(tmp_path):
+    # a cycle that the cut-off stops just after the falling edge gives no pulse, which is clean
     cycles = FIRST_SPAN + [40.0075e-6] + SECOND_SPAN
+    spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
+    figures = run("step", step_dir(tmp_path, cycles, spikes=spikes))
+    assert figures["pulse_errors"] == 0
+    assert figures["stopped_cycles"] == 1
+    assert figures["code0_cycles"] == 0
+
+
+def test_step_cycle_without_pulse_before_the_falling_edge(tmp_path):
+    # the same cycle 10 ns before the edge is still at code 15 and must give its pulse
+    cycles = FIRST_SPAN + [39.99e-6] + SECOND_SPAN
     spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
     fault = step_fault(step_dir(tmp_path, cycles, spikes=spikes))
     assert fault.figures["pulse_errors"] == 1
-    assert fault.figures["code0_cycles"] == 0
-    assert "cycle 21 at 40.008 us gave no pulse" in str(fault)
+    assert fault.figures["stopped_cycles"] == 0
+    assert "cycle 21 at 39.9905 us gave no pulse" in str(fault)
+
+
+def test_step_partial_pulse_at_the_falling_edge(tmp_path):
+    # a stopped cycle may not leave a partial pulse at spike
+    cycles = FIRST_SPAN + [40.0075e-6] + SECOND_SPAN
+    spikes = [(start + 20e-9, 50e-9, 0.5 if start == 40.0075e-6 else 1.0) for start in cycles]
+    fault = step_fault(step_dir(tmp_path, cycles, spikes=spikes))
+    assert fault.figures["pulse_errors"] == 1
+    assert fault.figures["stopped_cycles"] == 0
+    assert "cycle 21 at 40.008 us gave a partial pulse" in str(fault)
 
 
 @pytest.mark.parametrize("top, clean", [(0.08, True), (0.12, False)])
@@ -805,7 +836,8 @@ def test_main_prints_step_figures_before_a_fault(tmp_path, capsys):
     assert measure.main(["step", str(directory)]) == 1
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.splitlines())
-    assert list(printed) == ["pulse_errors", "code0_cycles", "code15_cycles_min", "first_cycle_us", "code0_spike_pct"]
+    assert list(printed) == ["pulse_errors", "stopped_cycles", "code0_cycles", "code15_cycles_min", "first_cycle_us",
+                             "code0_spike_pct"]
     assert printed["code0_cycles"] == "1"
     assert "capspyk.measure step: error:" in captured.err and "cycle 21 at 43.0005 us" in captured.err
 
