@@ -46,14 +46,14 @@ echo "t0_c15 = $start" >> window.txt
 
 * codes 14 to 1: three cycles to settle, then eight intervals with a fifth to spare. the sources
 * of the open bits start from the operating point near 0 v and charge to their working level in
-* about 60 us at code 2 and over 100 us at code 1 at slow, which moves the rate by up to 5 %, so
-* no window opens before 120 us / code
+* up to 0.4 ms / code at slow on the drawn ip, which moves the rate by up to 6 %, so no window
+* opens earlier
 foreach code 14 13 12 11 10 9 8 7 6 5 4 3 2 1
   alterparam code = $code
   reset
   let estimate = $high15 + ($period15 - $high15)*15/$code
   let t0 = 0.2u + 3*estimate
-  let settle = 120u/$code
+  let settle = 400u/$code
   if t0 < settle
     let t0 = settle
   end

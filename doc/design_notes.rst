@@ -68,6 +68,54 @@ and level (0.3 us). The charge at slow is also larger than at tt (2.2 against 1.
 trip of inverter 1 with both devices at ss and 0 C lies near 0.23 V. Both keep the span at slow
 below 10.
 
+Cut-off during a cycle
+~~~~~~~~~~~~~~~~~~~~~~
+
+The step bench changes the code from 15 to 0 late in a ramp, where mem is within 20 mV of the
+trip. With the series pMOS of the cut-off on vddn, foot rose over microseconds at slow, the
+neuron kept half working, and a cycle caught by the edge either gave its pulse 2 us late or left
+out high for 13 to 18 us (step bench, slow and tt, schematic). The series pMOS now run from vddl,
+so foot reaches vddl in nanoseconds at code 0, and the clamp xmnz then holds out low. A cycle that
+starts within the bench's 2 us allowance after the edge is stopped without any pulse at spike,
+which the step measurement accepts, while a partial pulse there stays a fault. The price is
+standby: at code 0 the footer stacks have vddl across them, and their drain-induced leakage adds
+about 1.7 nW at fast (idle bench, fast, schematic: 7.56 nW total, of which the IP's own 2.39 nW,
+against 5.82 and 0.65 nW with foot lifted to vddn).
+
+Drawn IP
+~~~~~~~~
+
+The drawn IP carries about 2.7 fF of wiring at mem, 4.0 fF at out, 2.4 fF at outb and 4.0 fF at
+level (extracted netlist, capacitance only). Mem's wiring is the DAC drain strip, the run across
+the dummy column and the gap between the wells, the poly line through inverter 1, and Cf's via
+stack to its top plate. The code 15 rate fell from 1.16 MHz on the schematic to 0.87 MHz at tt and
+from 0.51 to 0.33 MHz at slow (layout_rate bench, extracted). At slow the rate moves about 7 % per
+fF at mem, 4 % at outb, 2.5 % at out and 1.6 % at level. A second placement that runs mem as one
+poly line through inverter 1 gained 0.3 fF. Two more levers were not taken in time: mem on Cf's
+bottom plate, so that it need not climb to TopMetal1, and a core placed inside the DAC's dummy
+ring.
+
+Open-bit sources after the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The common sources of the open bits float. The operating point, taken with mem held at vss,
+leaves them near 15 mV at slow, while in spiking they settle near 0.2 V. Until they have charged,
+their units take current from mem, and the interval shrinks by up to 5 % over about 60 us at code
+2 and over 100 us at code 1 (codes bench, slow, schematic). The codes bench therefore opens no
+window before 120 us / code. On the extracted netlist the sources carry more capacitance and the
+drift lasts longer, so the regularity at slow reads higher there (codes bench, slow, extracted).
+A real weight change sees the same settling.
+
+Simulator time step at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Some whole-IP runs at fast still stop with 'timestep too small' at node vddn, on the schematic more
+often than on the extracted netlist, and not repeatably: the same deck passes when its stop time
+or history changes. A shunt of 1e12 ohm, a step limit of 5 ns or first-order integration each
+cleared one failing deck, but first-order integration took four times longer and the shunt
+disturbs the floating open-bit sources, so none was kept. Such a run is reported as failed, never
+as a pass.
+
 Charge per cycle twice Cf x vddn (first circuit)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -141,10 +189,11 @@ every corner and the weight is applied 100 ns later through the kit inverters.
 Operating point at the bench's own code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-An operating point at codes 8 and 15 converged only at tt and only with gmin stepping, and at slow
-and fast not at all. Benches therefore start from code 0 as above. The step of the weight couples
-into iref through the unit gates, and the first membrane cycle differs, so every window opens at
-the third membrane cycle.
+The benches take the operating point at their own code with mem held at vss. With the revised
+core, Newton's method from the first guesses failed at some codes and not at others (codes 7, 3 and
+2 at slow in one run, code 14 in the next, after a change of one first guess), so the fixture
+starts gmin stepping at once (noopiter), which converged at every code at tt, slow and fast. The
+first membrane cycle differs from the rest, so every window opens at the third cycle or later.
 
 Settle check on a spiking neuron
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -182,14 +231,17 @@ attempt                                                    total     IP's own
 2: wells on foot, lifted to vddn at code 0                 8.84 nW   3.66 nW
 3: as 2, with inverter 1, inverter 3 and the level         5.82 nW   0.65 nW
    shifter's out input sourced from foot
+present: as 3, foot lifted to vddl, out clamp at code 0    7.56 nW   2.39 nW
 =========================================================  ========  ==========
 
 In attempt 2 the forward-biased wells stop leaking at code 0, but the L 1 um nMOS of inverter 1
 and of the third inverter, off with vddn across them, still carry about 3 nA each. Attempt 3
 puts their sources on foot as well, so at code 0 they have no voltage across them. The two
 minimum nMOS in series on each weight bit and the series pMOS that lift foot leak about 0.1 nA
-together. The neuron cannot fire at code 0 then, because inverter 1 has no pull-down, and out
-and spike stay low.
+together. The neuron cannot fire at code 0 then, because inverter 1 has no pull-down. The present
+circuit lifts foot to vddl instead, for a clean cut-off during a cycle (section Cut-off during a
+cycle), and gives back 1.7 nW of attempt 3. Three footer devices in series per bit instead of two
+are the next step to win it back.
 
 Search for a lower charge per cycle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
