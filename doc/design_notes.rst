@@ -56,7 +56,8 @@ of spike, pulled mem to -31 mV after the kick had been returned. C keeps the swi
 from level. C is kept, with the sizes of the present netlist (xmn2 0.15 x 1 um, xmn3 0.3 x 1 um,
 xmh 0.15 x 0.5 um, level shifter inputs 0.3 x 1 um). In the same exploration deck with the real DAC,
 an ideal 1 nA reference and 1 fF of wire on mem, the kept core gave 1.064 MHz at code 15 and tt and
-425 kHz at slow, with a slow overhead of 0.88 us.
+425 kHz at slow, with a slow overhead of 0.88 us. In the codes bench it gives 1.16 MHz at tt on the
+schematic and 0.866 MHz on the extracted netlist of the drawn IP (section Drawn IP).
 
 Charge and overhead at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -94,6 +95,35 @@ fF at mem, 4 % at outb, 2.5 % at out and 1.6 % at level. A second placement that
 poly line through inverter 1 gained 0.3 fF. Two more levers were not taken in time: mem on Cf's
 bottom plate, so that it need not climb to TopMetal1, and a core placed inside the DAC's dummy
 ring.
+
+Function and span at slow on the drawn IP
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted netlist code 8 spikes at 237 kHz at slow (codes bench, slow), and the function
+row needs about 275 kHz for five closed cycles in its 20 us window. The charge a cycle at code 15
+and slow is 2.34 fC (C_mem 9.1 fF, mem rising to 0.25 V before outb falls, lowest mem -8 mV), and
+the overhead 1.50 us, of which 1.03 us after spike rises. A sizing search was run in an
+exploration deck of the whole IP (not kept) with the drawn wiring added as lumped capacitors
+(2.7 fF at mem, 2.4 fF at outb, 4.0 fF at out and at level), which reads 222 kHz at code 8 and slow
+and 842 kHz at code 15 and tt against 237 and 866 kHz extracted.
+
+============================================================  =============  ==============
+change                                                        code 8, slow   code 15, tt
+============================================================  =============  ==============
+present sizes                                                 222 kHz        842 kHz
+xmn1 0.6 um wide, xmpb 0.6 um, xmn2 0.3 um, xmn3 0.6 um       243 kHz        777 kHz
+as above, level shifter outn input 0.6 um, inverter 3 doubled 244 kHz        765 kHz
+as above, xmp2 0.9 um                                         234 kHz        753 kHz
+xmn1 0.6 um, xmp1 on foot (forward body bias)                 231 kHz        764 kHz
+============================================================  =============  ==============
+
+No sizing gains more than 10 % at slow, and each costs the rate at tt, so the present sizes were
+kept. Every wider device on mem or outb adds about as much charge as it saves in time. The
+charge at slow is set by the trip of inverter 1 at ss and 0 C together with its slow regeneration
+(about 0.4 us from the trip to outb at half swing), and the overhead by the chain reset, recovery
+of outb, fall of out and outn, and fall of level, each loaded by 2 to 4 fF of wiring. A lower trip
+at slow without more gate on mem, and a core placed inside the DAC's dummy ring to cut the wiring,
+are the open levers.
 
 Open-bit sources after the operating point
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -316,22 +346,42 @@ Crossings
 ---------
 
 The crossings that the locked corners do not reach were run once with ``make crossings``
-(capspyk.crossings), which takes the span bench (codes 1 and 15) as signoff writes it at the
-nearest corner and changes the capacitor library, vddn or vddl in a copy. All figures are from the
-schematic.
+(capspyk.crossings, 30 minutes on one thread) on the revised circuit, drawn and extracted. The
+script takes a deck as signoff writes it at the nearest locked corner and changes the capacitor
+library, the process, vddn or vddl, the code or the seed in a copy. The span crossings use the span
+bench (codes 1 and 15).
 
 ========================================  =========  ==========  =====  ============
 crossing                                  code 1     code 15     span   pulse errors
 ========================================  =========  ==========  =====  ============
-ss, 0 C, 0.30 V, 1.08 V, cap bcs          48.5 kHz   0.378 MHz   7.79   0
-ff, 70 C, 0.40 V, 1.32 V, cap wcs         63.4 kHz   0.891 MHz   14.05  0
-ff, 70 C, 0.30 V, 1.32 V, cap bcs         94.3 kHz   1.245 MHz   13.20  0
-ss, 0 C, 0.30 V, 1.32 V, cap wcs          45.7 kHz   0.360 MHz   7.88   0
+ss, 0 C, 0.30 V, 1.08 V, cap bcs          51.0 kHz   0.339 MHz   6.66   0
+ff, 70 C, 0.40 V, 1.32 V, cap wcs         60.4 kHz   1.071 MHz   17.72  0
+ff, 70 C, 0.30 V, 1.32 V, cap bcs         94.0 kHz   1.480 MHz   15.75  0
+ss, 0 C, 0.30 V, 1.32 V, cap wcs          49.0 kHz   0.315 MHz   6.42   0
 ========================================  =========  ==========  =====  ============
 
-The smaller Cf at ss raises both rates by about the same share, so the span stays near its value
-at the slow corner (7.82) and misses 10 for the same reason. The larger Cf at ff lowers the code 15
-rate from 0.947 to 0.891 MHz. The mismatch run at fast and code 1 has not been run yet.
+Both ss crossings miss the span of 10 for the same reason as the slow corner, and are listed.
+
+Code 1 at fast with mismatch (seeds 1 to 30) gave a mean of 59.0 kHz and a sigma over mean of
+17.4 % over 29 seeds, lowest 37.7 kHz (seed 25), with no pulse error. Seed 20 reached its third
+membrane cycle only at 182 us, about 15 kHz, so its 200 us run gave no figure and is counted as
+failed. The hold path bypasses MN3 during the ramp, so the reset enable stack alone sets the
+leakage out of mem, and at fast its spread takes a large share of the 150 to 200 pA LSB. The case
+is listed. A fourth device in the stack, or a longer first device, is the next step.
+
+Code 0 at 70 C, 0.40 V and vddl 1.32 V, over 2 ms:
+
+=======  ===========  ===============  ===================  ========  ======
+process  mem parked   drift, last 0.5  trip (code 1 run)    margin    cycles
+=======  ===========  ===============  ===================  ========  ======
+sf       282 mV       17.5 mV          214 mV               -68 mV    0
+fs       13 mV        0.0 mV           80 mV                67 mV     0
+=======  ===========  ===============  ===================  ========  ======
+
+At sf the DAC's pMOS leak in more than the nMOS of the reset path leak out, and mem climbs past
+the trip. No cycle occurs, because foot cuts inverter 1 off at code 0, but the margin budget of
+100 mV is missed at both, and a change from code 0 to another code at sf fires at once. Both are
+listed.
 
 Synaptic DAC
 ------------

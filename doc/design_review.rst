@@ -29,8 +29,8 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - high
      - MN3 sized for 32 nA at slow (devices bench, slow, schematic), the smallest legal Cf, and a level shifter with a small mirror
        node. The overhead is printed.
-     - codes bench (span row and overhead15_ns at every corner); the slow corner is closed in the
-       corners step
+     - codes bench (span row and overhead15_ns at every corner); the span at slow reads 6.46 on
+       the drawn IP and stays listed
    * - R3
      - Code 15 at typical: a slow edge on spike adds crowbar energy in the load buffer and breaks the
        power limit.
@@ -50,8 +50,11 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - Code 1 at fast with a two-device reset enable: its leakage spread cancels the LSB in about
        5 % of neurons.
      - medium
-     - Three minimum devices in series, in series with MN3, which is off while out is low.
-     - mismatch run at fast and code 1, in the corners step
+     - Three minimum devices in series, in series with MN3, which is off while out is low. The
+       revised core's hold path bypasses MN3 during the ramp, so the stack alone sets the leakage.
+       Code 1 at fast with 30 seeds reads 17.4 % sigma over mean, one seed at about a quarter of
+       the mean rate, and the case is listed.
+     - make crossings (mismatch_fast_code1; design notes, section Crossings); signoff/pending
    * - R6
      - A saturated reference diode at fast and 50 mV of iref compliance at slow cannot both hold.
      - low
@@ -63,8 +66,8 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
        corner.
      - low
      - Crossing added.
-     - make crossings at ss, 0 C, vddn 0.30 V and vddl 1.32 V (span 7.88, no pulse error; design
-       notes, section Crossings)
+     - make crossings at ss, 0 C, vddn 0.30 V and vddl 1.32 V (span 6.42 on the drawn IP, no pulse
+       error; design notes, section Crossings)
    * - S1
      - Code 0 at fast: with the buffer on a third source, the standby row reads about 3.4 nW and
        passes while vddl, which the corners define as the supply of the level shifter and the
@@ -78,7 +81,8 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
        opposite pairs, ss with the smaller Cf and ff with the larger, are never run.
      - medium
      - The crossings add ss with cap bcs and ff with cap wcs at codes 1 and 15. At ss with the
-       smaller Cf the span reads 7.79, short of 10 as at the slow corner, and is listed.
+       smaller Cf the span reads 6.66 on the drawn IP, short of 10 as at the slow corner, and is
+       listed.
      - make crossings (design notes, section Crossings); signoff/pending
    * - R8
      - Code 15 at tt: a cycle moves C_mem x V_trip + Cf x vddn (2.1 fC), 2.8 times Cf x vddn,
@@ -119,7 +123,9 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - Code 0 at sf, 70 C: mem creeps above the trip and the vddn current grows.
      - medium
      - At code 0 the weight cut-off lifts foot, so inverter 1 has no pull-down and the neuron
-       cannot fire wherever mem parks. The parking level is printed against the trip.
+       cannot fire wherever mem parks. The parking level is printed against the trip. On the drawn
+       IP mem parks 68 mV above the trip at sf and 67 mV below it at fs, with no cycle at either,
+       and both miss the 100 mV margin of the plan, so they are listed.
      - make crossings (code0_sf, code0_fs); the idle window opens once mem has parked
    * - R13
      - Code 0 at fast: the IP's own standby is 4.8 nW on top of the load's 5.15 nW.

@@ -22,13 +22,37 @@ code 0 the weight bits cut the neuron off. Every device is sg13_lv.
 
 ## Results
 
-Figures from `signoff run signoff/capspyk.toml`, every bench on the netlist extracted from the
-drawn IP (`build/layout/capspyk.gds`, capacitance only), with the load buffer and the weight
-drivers also extracted. Rows that the specification marks schematic (power, mismatch, supply) are
-judged on the same extracted netlist. The verdict is SIGNOFF OPEN, and every row that is not met
-stands in `signoff/pending`.
+Figures from `.ci/run` on a clean clone (`signoff run` on the three configurations). Every bench
+of the specification runs on the netlist extracted from the drawn IP (`build/layout/capspyk.gds`,
+capacitance only), with the load buffer and the weight drivers also extracted. Rows that the
+specification marks schematic (power, mismatch, supply) are judged on the same extracted netlist.
+The verdict is SIGNOFF OPEN for the specification's rows and SIGNOFF PASS for the layout and block
+configurations, and every row that is not met stands in `signoff/pending`.
 
-RESULTS_TABLE
+| row | figure | limit | bench | corner | view | status |
+|---|---|---|---|---|---|---|
+| function_typ | 9 good spikes | at least 5 | function | tt | extracted | met |
+| function | 4 good spikes | at least 5 | function | slow (tt 9, fast 11) | extracted | not met |
+| regular | 2.89 % | at most 5 % | codes | slow, worst | extracted | met |
+| one_pulse | 0 pulse errors | 0 | codes | every corner | extracted | met |
+| pulse_high | 100.1 % of vddl | at least 90 % | codes | slow, worst | extracted | met |
+| pulse_low | below 0.001 % of vddl | at most 10 % | codes | every corner | extracted | met |
+| rate15_typ | 0.866 MHz | 1 to 3 MHz | codes | tt | extracted | not met |
+| rate15 | 0.328 to 1.106 MHz | 0.3 to 6 MHz | codes | slow to fast | extracted | met |
+| rises | 3.52 % | at least 1 % | codes | slow, worst | extracted | met |
+| span | 6.46 | at least 10 | codes | slow (tt 11.7, fast 17.8) | extracted | not met |
+| code0 | 0 % | at most 5 % | codes | every corner | extracted | met |
+| energy | 3.79 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | extracted | met |
+| standby | 7.51 nW (IP's own 2.37 nW) | at most 5 nW | idle | fast | extracted | not met, out of reach |
+| power | 70.9 nW (load buffer 21.1 nW) | at most 150 nW | active | tt | extracted | met |
+| mismatch | 6.01 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | extracted with mismatch | met |
+| supply | 5.10 % | at most 30 % | supply | tt | extracted | met |
+| startup | 1.29 us | at most 50 us | startup | slow, worst | extracted | met |
+| model | not measured | at most 10 % | model | | | not built |
+| step_pulses (own) | 0 pulse errors | 0 | step | every corner | extracted | met |
+| step_code0 (own) | 0 cycles | 0 | step | every corner | extracted | met |
+| rate15 (layout configuration) | 0.328 to 1.105 MHz | 0.3 to 6 MHz | layout_rate | slow to fast | extracted | met |
+| core_cycles (block configuration) | 10 to 22 cycles | at least 8 | core | every corner | schematic blocks | met |
 
 The standby row counts the load buffer, which runs from vddl. The buffer alone draws 4.72 nW at
 fast (idle bench, p_load_nw) and the 1 nA reference current 0.43 nW at 0.40 V, so the 5 nW limit
