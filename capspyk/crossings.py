@@ -164,14 +164,14 @@ def simulate(name, work, text, folder, deck):
         shutil.rmtree(work)
     work.mkdir(parents=True)
     (work / "run.sp").write_text(text)
-    for helper in LOCAL_INCLUDE.findall(text):
-        if Path(helper).is_absolute():
+    for included in LOCAL_INCLUDE.findall(text):
+        if Path(included).is_absolute():
             continue
-        source = deck.parent / helper
+        source = deck.parent / included
         if not source.is_file():
             raise CrossingError(f"{source}: the deck includes it, but signoff wrote no such file")
-        (work / helper).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, work / helper)
+        (work / included).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, work / included)
     spiceinit = folder / "spice" / ".spiceinit"
     if not spiceinit.is_file():
         raise CrossingError(f"{spiceinit}: signoff wrote no ngspice start-up file")
