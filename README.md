@@ -109,5 +109,7 @@ The tests of the measurement, rule and budget code:
 
 `make check` is the test command of CI. It runs the tests, builds the layout from source, measures
 LU.b and the wide-metal rules on it, runs `signoff run` on the three configurations in `signoff/`,
-and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it. `make budget`
+and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it, and took
+10.5 minutes on a clean clone with 8 cores, of which the codes bench at slow (7 minutes on one
+thread) is the longest single run. `make budget`
 prints the error budget, and `make crossings` runs the crossings once, outside CI.
