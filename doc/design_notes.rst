@@ -13,24 +13,26 @@ Revised core
 ~~~~~~~~~~~~
 
 The first circuit moved about 2.1 fC a cycle at tt and spent 1.4 us a cycle outside the ramp at
-slow. Three changes of the core address the two terms of the charge, the kick and the recovery.
+slow (codes bench, tt and slow, schematic). Three changes of the core address the two terms of the charge, the kick and the recovery.
 
 Hold path. An nMOS gated by outb (xmh) connects mem to the middle of the reset enable stack through
 a switch gated by level (xmk). Outb rises before out falls, so mem is held at vss through the
-downward kick of Cf, and the next ramp starts near 0 V instead of about -85 mV at tt. Because the
+downward kick of Cf, and the next ramp starts at about -16 mV instead of -85 mV (codes bench,
+code 15, tt, schematic; vlow_c15_mv). Because the
 hold path waits for the level shifter, a cycle cannot start before its pulse has ended.
 
 Recovery boost. Inverter 1 keeps a weak pull-up (xmp1, 0.15 x 0.13 um, no body bias), which sets the
-trip near 0.15 V at tt. While level is high, a wider pMOS with forward body bias (xmpb) joins it
-through an nMOS switch gated by level, so outb rises in about 0.13 us at slow instead of 0.55 us.
+trip near 0.15 V at tt (codes bench, vtrip_c15_mv, schematic). While level is high, a wider pMOS with forward body bias (xmpb) joins it
+through an nMOS switch gated by level, so outb rises in about 0.13 us at slow instead of 0.55 us
+(exploration deck of the core bench, described below, slow, schematic).
 
 Level shifter on outn. A third inverter makes outn from out, and the level shifter's second input
 takes outn instead of outb. Level then falls only after out has fallen, which gives the hold path
 its time, and outb carries no level shifter gate.
 
 Every enable of the reset, the hold and the boost is driven from level, the level shifter's
-internal node, rather than from spike. Level falls in about 2 ns at tt, against 0.2 ns at spike,
-so the channel charge of those switches drains mostly to vss instead of into mem.
+internal node, rather than from spike. Level falls in about 2 ns at tt, against 0.2 ns at spike
+(same exploration deck, tt, schematic), so the channel charge of those switches drains mostly to vss instead of into mem.
 
 Core variants
 ~~~~~~~~~~~~~
@@ -62,12 +64,13 @@ schematic and 0.866 MHz on the extracted netlist of the drawn IP (section Drawn 
 Charge and overhead at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The slow overhead stays near 0.9 us against a budget of about 0.3 us. Of it, about 0.3 us lies
+On the schematic, in the exploration deck of the core bench with the real DAC and 1 fF of wire
+on mem (slow), the slow overhead stays near 0.9 us against a budget of about 0.3 us. Of it, about 0.3 us lies
 before spike rises (the regeneration of inverter 1 at a slow ramp and the level shifter), and the
 rest in the reset (0.15 us), the recovery of outb (0.13 us), the fall of out (0.10 us) and of outn
 and level (0.3 us). The charge at slow is also larger than at tt (2.2 against 1.3 fC), because the
 trip of inverter 1 with both devices at ss and 0 C lies near 0.23 V. Both keep the span at slow
-below 10.
+below 10. The drawn IP is slower still (section Function and span at slow on the drawn IP).
 
 Cut-off during a cycle
 ~~~~~~~~~~~~~~~~~~~~~~

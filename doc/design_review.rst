@@ -91,8 +91,9 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - high
      - Hold path (xmk, xmh) that keeps mem at vss through the kick, enables driven from level, a
        weak inverter 1 pull-up with a recovery boost. The codes bench prints the charge and its
-       terms. 1.2 fC at code 15 and tt on the schematic (1.16 MHz). The drawn IP adds about 3 fF
-       of wiring at mem and reads about 0.85 MHz, so the row stays listed.
+       terms. 1.2 fC at code 15 and tt (codes bench, tt, schematic, 1.16 MHz). The drawn IP adds
+       2.7 fF of wiring at mem and reads 0.866 MHz (codes bench, tt, extracted), so the row stays
+       listed.
      - codes bench (rate15_typ, q_c15_fc, cmem_c15_ff, vtrip_c15_mv, vlow_c15_mv); design notes,
        sections Revised core and Core variants
    * - R9
@@ -100,8 +101,9 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
        function (4 spikes) missed.
      - high
      - Recovery boost, level shifter on outn, lighter outb. The slow overhead is still about
-       0.9 us on the schematic, and the trip of inverter 1 at ss and 0 C stays near 0.2 V, so
-       span and function at slow remain listed with their figures.
+       0.9 us on the schematic and 1.5 us extracted at code 15 (codes bench, slow), and the trip of
+       inverter 1 at ss and 0 C stays near 0.2 V, so span (6.46) and function (4 spikes) at slow
+       remain listed (codes and function benches, slow, extracted).
      - codes bench (span, overhead_before_c15_us, overhead_after_c15_us); function bench at slow
    * - R10
      - Power-up at slow, code 15: spike stays high while out rises four times under it, and the
@@ -109,7 +111,8 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - high
      - The start-up measurement judges every membrane cycle from power-up and fails, naming the
        cycle, on a missing or shared pulse. With the hold path each cycle ends only after its
-       pulse, and no cycle shares a pulse at tt or fast.
+       pulse, and no cycle shares a pulse at any corner (startup bench, tt, slow and fast,
+       extracted; first pulse 1.29 us at slow).
      - startup bench at every corner; test_startup_merged_pulse_fails and the other start-up
        tests
    * - R11
@@ -147,7 +150,8 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
    * - R16
      - The charge budget could not be met with 93 % of the kick left on mem.
      - high
-     - Hold path, as in R8. The lowest mem at code 15 and tt is about -19 mV against -85 mV.
+     - Hold path, as in R8. The lowest mem at code 15 and tt is -16 mV against -85 mV (codes
+       bench, vlow_c15_mv, tt, extracted).
        The hold path bypasses MN3 during the ramp, so the enable stack alone sets the leakage out
        of mem.
      - codes bench (vlow_c15_mv); make crossings (mismatch_fast_code1)

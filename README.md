@@ -55,7 +55,7 @@ configurations, and every row that is not met stands in `signoff/pending`.
 | core_cycles (block configuration) | 10 to 22 cycles | at least 8 | core | every corner | schematic blocks | met |
 
 The standby row counts the load buffer, which runs from vddl. The buffer alone draws 4.72 nW at
-fast (idle bench, p_load_nw) and the 1 nA reference current 0.43 nW at 0.40 V, so the 5 nW limit
+fast (idle bench, p_load_nw, fast, extracted) and the 1 nA reference current 0.43 nW at 0.40 V, so the 5 nW limit
 cannot be met with this load. The reasons for the other open rows are in `doc/design_notes.rst`.
 
 The drawn IP is one cell of 457 um2 (25.6 x 17.9 um) with 67 fF of wiring capacitance in all
