@@ -5,7 +5,7 @@ GDS := build/layout/capspyk.gds
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending typical budget crossings layout layout-rules
+.PHONY: check test signoff pending typical budget crossings model-records plots layout layout-rules
 
 check: test layout layout-rules signoff pending
 
@@ -29,6 +29,12 @@ budget:
 
 crossings:
 	$(PYTHON) -m capspyk.crossings
+
+model-records: layout
+	$(PYTHON) -m capspyk.records
+
+plots:
+	$(PYTHON) -m capspyk.plots
 
 layout:
 	$(PYTHON_EXE) layout/capspyk.py

@@ -117,7 +117,7 @@ class SpikeCheck:
 
 # reading files
 
-def read_wave(path):
+def read_wave(path, axis="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -133,8 +133,8 @@ def read_wave(path):
     rows = lines[1:]
     if len(set(names)) != len(names):
         raise MeasureError(f"{path}: repeated column name in the header")
-    if "time" not in names:
-        raise MeasureError(f"{path}: no column 'time' in the header '{' '.join(names)}'")
+    if axis not in names:
+        raise MeasureError(f"{path}: no column '{axis}' in the header '{' '.join(names)}'")
     if not rows:
         raise MeasureError(f"{path}: header but no data")
 
@@ -152,7 +152,7 @@ def read_wave(path):
     if not finite.all():
         row, column = np.argwhere(~finite)[0]
         raise MeasureError(f"{path}:{rows[row][0]}: {names[column]} is {rows[row][1][column]}")
-    if np.any(np.diff(values[:, names.index("time")]) < 0):
+    if axis == "time" and np.any(np.diff(values[:, names.index("time")]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
     return Wave(str(path), {name: values[:, index] for index, name in enumerate(names)})
 

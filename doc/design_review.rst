@@ -3,9 +3,9 @@ Design review
 
 The plan was read against the specification and the locked limits, and each fault below was worked
 as a concrete case. The table keeps the failing case, its severity, the fix, and the test or run
-that covers it. Where the covering run belongs to a later step of the sequence (corners and
-crossings, layout, model), the step is named. Cases R1 to R7, S1 and S2 came from the review of the
-first plan, and R8 to R19 from the review of the first whole circuit and of the revised plan.
+that covers it. Cases R1 to R7, S1 and S2 came from the review of the first plan, and R8 to R19
+from the review of the first whole circuit and of the revised plan. Every case is closed by a fix
+with a covering test or run, or stays listed in `signoff/pending` with its best figure and reason.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,8 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - high
      - The buffer is the IP's load. Its supply is vddl, as the corners define it, so the idle and
        active benches count it (see case S1 below). The datasheet states its share.
-     - idle bench at fast (standby row); devices bench figure buf1_standby_pa
+     - idle bench at fast (standby row); devices bench figure buf1_standby_pa; datasheet, section
+       Energy and power
    * - R2
      - Codes 1 and 15 at slow with Cf at wcs: an overhead of 250 ns or more per cycle breaks the
        span of 10.
@@ -59,8 +60,10 @@ first plan, and R8 to R19 from the review of the first whole circuit and of the 
      - A saturated reference diode at fast and 50 mV of iref compliance at slow cannot both hold.
      - low
      - Units are sized for the slow compliance, and the fast LSB is allowed to rise (1.47 times in
-       the DAC bench at fast, schematic).
-     - dac bench (iref_mv at slow, lsb_pa at fast); rate15 row at fast
+       the DAC bench at fast, schematic). The datasheet gives the 50 mV compliance of iref in its pin
+       table and states that code 0 stops the neuron and that removing iref does not.
+     - dac bench (iref_mv at slow, lsb_pa at fast); rate15 row at fast; make crossings
+       (ff_70c_0v30); datasheet, sections Pins and Stopping the neuron
    * - R7
      - The level shifter at ss and 0 C with vddl 1.32 V swings 22 % further than at the slow
        corner.
