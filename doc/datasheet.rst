@@ -22,11 +22,13 @@ Features
 - 3.8 fJ a spike in the neuron domain at code 15, static power included (active bench, tt,
   extracted).
 - One full-swing pulse on vddl per spike, into an sg13g2_buf_1 load.
-- Code 0 cuts the neuron off, and a code change is clean within one cycle.
+- Code 0 cuts the neuron off, and a change of code gives no missing, extra or partial pulse (step
+  bench, every corner, extracted).
 - Binary-weighted pMOS subthreshold DAC with 100 pA per LSB by design, drawn as a common-centroid
   array with a dummy ring.
 - A Python model of the rate against code, supply and temperature, fitted at each corner from
-  block simulations of the extracted cell, within 3 % of the transistors.
+  block simulations of the extracted cell, within 2.9 % of the transistors at codes 1, 8 and 15
+  (model bench, every corner, extracted).
 
 Block diagram
 -------------
@@ -43,7 +45,7 @@ Block diagram
 
 The DAC mirrors the reference current into the membrane node mem with a gain of code/10. The
 membrane has no capacitor of its own. It is the input of inverter 1 with the drains and wiring
-on it (about 9.5 fF at tt). When mem reaches the trip of inverter 1, inverter 2 drives out high,
+on it (9.5 fF at tt, model bench, extracted). When mem reaches the trip of inverter 1, inverter 2 drives out high,
 and the MIM capacitor Cf from out back to mem gives the positive feedback. The level shifter
 raises level and spike, level enables the reset of mem through the reset nMOS, and a hold path
 keeps mem at vss until the pulse has ended. At code 0 the weight bits lift foot to vddl, so
@@ -133,7 +135,7 @@ standby of both supplies, code 0                     7.51 nW   fast    at most 5
   of which the IP                                    2.37 nW   fast                idle (p_ip_nw)
 ===================================================  ========  ======  ==========  =============================
 
-Most of the IP's active power is the level shifter and the cut-off on vddl. The spike edges at
+Of the IP's 49.4 nW at code 15, 46.5 nW is drawn from vddl, mainly by the level shifter. The spike edges at
 tt are 0.73 ns rising and 0.36 ns falling (active bench, edge_rise_ns and edge_fall_ns).
 
 .. image:: energy_code.png
@@ -161,8 +163,8 @@ Model
 -----
 
 The model (`capspyk/model.py`) gives the rate from the equations of one cycle. The membrane
-ramps from its lowest level to the trip on the net current of the DAC, then spends a fixed
-overhead in the pulse and the reset:
+ramps from its lowest level to the trip on the net current of the DAC, then spends an overhead
+in the pulse and the reset:
 
 .. math::
 

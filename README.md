@@ -58,6 +58,12 @@ The standby row counts the load buffer, which runs from vddl. The buffer alone d
 fast (idle bench, p_load_nw, fast, extracted) and the 1 nA reference current 0.43 nW at 0.40 V, so the 5 nW limit
 cannot be met with this load. The reasons for the other open rows are in `doc/design_notes.rst`.
 
+Three planted faults, each a patch in `tests/faults/` that the sign-off applies to a copy, are
+caught in that run. A via missing on the hold gate fails LVS (layout configuration). The reset
+device gated by outb stops the core, which fails the core block row (block configuration). The
+weight bits w0 and w3 crossed at the DAC, in the schematic and the drawing alike so that LVS
+passes, move the model row to 377 to 848 % at the three corners (main configuration).
+
 The drawn IP is one cell of 457 um2 (25.6 x 17.9 um) with 67 fF of wiring capacitance in all
 (`signoff run signoff/capspyk_layout.toml`, figures capspyk.area_um2 and capspyk.wiring_fF). It is
 DRC clean and matches its schematic. A picture is in `doc/capspyk_layout.png`.
@@ -115,8 +121,9 @@ The tests of the measurement, rule, budget, model and plot code:
 `make check` is the test command of CI. It runs the tests, builds the layout from source, measures
 LU.b and the wide-metal rules on it, runs `signoff run` on the three configurations in `signoff/`,
 and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it, and took
-10.5 minutes on a clean clone with 8 cores, of which the codes bench at slow (7 minutes on one
-thread) is the longest single run. `make budget`
+17.4 minutes on a clean clone with 8 cores and an empty HOME. The longest parts are the planted
+model fault (7.4 minutes, the model bench at three corners on a patched copy) and the codes bench
+at slow (7 minutes on one thread). `make budget`
 prints the error budget, and `make crossings` runs the crossings once, outside CI.
 
 `make model-records` runs the model bench at tt, slow and fast through `signoff sim`, fits the
