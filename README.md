@@ -129,7 +129,7 @@ prints the error budget, and `make crossings` runs the crossings once, outside C
 `make model-records` runs the model bench at tt, slow and fast through `signoff sim`, fits the
 model again at 0 and 70 C and at 0.30 and 0.40 V, and draws 30 fixed mismatch seeds of the block
 runs. It writes `build/model/records.csv` (rate against code, each record with the transistor run
-that checks it, or none), `checks.csv`, `spreads.csv` and `failures.txt`, and took about 12 minutes
+that checks it, or none), `checks.csv`, `spreads.csv` and `failures.txt`, and took about 8 minutes
 with three simulations at a time. `make plots` then draws the datasheet's plots from those records
 and from the codes bench of the last `make signoff`. The datasheet is `doc/datasheet.rst`.
 
