@@ -3,8 +3,8 @@ Capspyk spiking-neuron IP
 
 Capspyk turns a 4-bit synaptic weight into a spike rate. It is a refined Axon-Hillock neuron in
 deep subthreshold on IHP SG13G2, with its own 0.30 to 0.40 V supply, and it hands every spike to
-1.2 V logic as one full-swing pulse. The IP is one drawn cell of 457 um2 built from sg13_lv
-devices and one MIM capacitor.
+1.2 V logic as one full-swing pulse. The IP is one drawn cell of 457 um2 (layout configuration,
+capspyk.area_um2) built from sg13_lv devices and one MIM capacitor.
 
 Every figure in this datasheet names the bench and corner that made it and the view it was taken
 on. "Extracted" is the netlist that `signoff` extracts from the drawn cell (`make layout`),
@@ -71,7 +71,7 @@ Stopping the neuron
 Code 0 stops the neuron. The weight bits lift foot to vddl, and no cycle starts at any corner
 (codes bench, rate0_pct, every corner, extracted). Removing the reference current does not stop
 it. The reference diode then leaves iref near vddn, and the off units still put about 11 pA into
-mem at tt (design notes, section Reference pin at vddn), which the core integrates like a very
+mem at tt (model bench, tt, extracted; design notes, section Reference pin at vddn), which the core integrates like a very
 small code.
 
 Operating conditions
@@ -135,7 +135,8 @@ standby of both supplies, code 0                     7.51 nW   fast    at most 5
   of which the IP                                    2.37 nW   fast                idle (p_ip_nw)
 ===================================================  ========  ======  ==========  =============================
 
-Of the IP's 49.4 nW at code 15, 46.5 nW is drawn from vddl, mainly by the level shifter. The spike edges at
+Of the IP's 49.4 nW at code 15, 46.5 nW is drawn from vddl (active bench, tt, extracted,
+p_vddl_nw less p_load_nw), mainly by the level shifter. The spike edges at
 tt are 0.73 ns rising and 0.36 ns falling (active bench, edge_rise_ns and edge_fall_ns).
 
 .. image:: energy_code.png

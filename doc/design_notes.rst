@@ -687,14 +687,15 @@ Rate model
 ----------
 
 The first whole run of the model bench (`capspyk/model.py`, `capspyk/fit.py`) on the extracted
-cell read 11.4 % at code 1 and tt. The failures below were found on the way to the present fit,
+cell read 11.4 % at code 1 and tt (model bench, tt, extracted). The failures below were found on the way to the present fit,
 whose worst error is 2.9 % at slow and code 1 (model bench, every corner, extracted).
 
 Held membrane
 ~~~~~~~~~~~~~
 
 A DC sweep of mem on the whole cell fired the core as soon as mem passed the DC trip of inverter 1
-(about 0.12 V at tt), so the sweep read the reset current of several hundred nA, and its first
+(about 0.12 V at tt), so the sweep read the reset current of several hundred nA (dac run of the
+model bench, tt, extracted), and its first
 point often found no operating point. Out and outb are now held at their ramp levels while mem is
 swept, so the core stays as it is during a ramp, and the sweeps converge in about a second.
 
@@ -702,30 +703,37 @@ Reference pin at vddn
 ~~~~~~~~~~~~~~~~~~~~~
 
 The core runs turn the DAC off and charge mem from a test current. With the reference pin at vddn
-the off units still put about 11 pA into mem at tt, which made the core run at one unit 10 %
-faster than the model assumed. The pin is now held 0.2 V above vddn, where the units and the core together move less than
-1 pA at tt, and that remainder is swept and added to the test current.
+the off units still put about 11 pA into mem at tt (sweep of mem with the pin at vddn, model
+bench, tt, extracted), which made the core run at one unit 10 % faster than the model assumed.
+The pin is now held 0.2 V above vddn, where the units and the core together move less than 1 pA
+at tt (off sweep of the model bench, tt, extracted), and that remainder is swept and added to the
+test current.
 
 Leakage at code 0
 ~~~~~~~~~~~~~~~~~
 
-The first leakage sweep was taken at code 0, where the cut-off lifts foot and inverter 1 changes
-its own leakage at mem. The model then read 39.5 pA out of mem at code 1 and fast, 5 % too much.
-The sweep of the open bits now holds foot at vss, so the core is as it is during a ramp.
+The first leakage sweep was taken at code 0, where the cut-off lifts foot, so it mixed the open
+units with a core that is not as it is during a ramp. The sweep of the open bits now holds foot
+at vss, and a separate sweep with every unit off at its gate gives the core's own leakage, so the
+model keeps the two apart. At fast the change is small, -40.4 against -39.5 pA at mem 0.1 V (open
+and first leakage sweeps of the model bench, fast, extracted), and the 5 % error at code 1 and
+fast remained until the overhead was redefined as below.
 
 Overhead against the ramp integral
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The overhead was first taken as the cycle less the charge over the mean current, while the model
 integrates the ramp over a current that changes along it. At fast the leakage changes from
-+12 pA at mem 0 V to -40 pA at 0.1 V, and the two definitions differed by 5 % at code 1. The
++12 pA at mem 0 V to -40 pA at 0.1 V (off sweep of the model bench, fast, extracted), and the
+model read 5.1 % below the transistors at code 1 (model bench, fast, extracted), against 0.5 %
+after the change. The
 overhead is now what is left of each core run's cycle after the model's own ramp integral.
 
 Operating points and windows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The core run at slow found no operating point with gmin stepping from the first guess, and does
-with plain Newton, so a failed operating point is tried once more without it. With the planted
+The core run at slow (model bench, slow, extracted) found no operating point with gmin stepping
+from the first guess, and does with plain Newton, so a failed operating point is tried once more without it. With the planted
 fault the neuron at code 8 runs eight times slower than the model, and the first window held too
 few cycles for the settle check, which then reads single samples of iref. A window that holds too
 few cycles is lengthened up to twice, each time four times longer.
