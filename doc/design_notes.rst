@@ -110,15 +110,15 @@ exploration deck of the whole IP (not kept) with the drawn wiring added as lumpe
 (2.7 fF at mem, 2.4 fF at outb, 4.0 fF at out and at level), which reads 222 kHz at code 8 and slow
 and 842 kHz at code 15 and tt against 237 and 866 kHz extracted.
 
-============================================================  =============  ==============
-change                                                        code 8, slow   code 15, tt
-============================================================  =============  ==============
-present sizes                                                 222 kHz        842 kHz
-xmn1 0.6 um wide, xmpb 0.6 um, xmn2 0.3 um, xmn3 0.6 um       243 kHz        777 kHz
-as above, level shifter outn input 0.6 um, inverter 3 doubled 244 kHz        765 kHz
-as above, xmp2 0.9 um                                         234 kHz        753 kHz
-xmn1 0.6 um, xmp1 on foot (forward body bias)                 231 kHz        764 kHz
-============================================================  =============  ==============
+=============================================================  =============  ==============
+change                                                         code 8, slow   code 15, tt
+=============================================================  =============  ==============
+present sizes                                                  222 kHz        842 kHz
+xmn1 0.6 um wide, xmpb 0.6 um, xmn2 0.3 um, xmn3 0.6 um        243 kHz        777 kHz
+as above, level shifter outn input 0.6 um, inverter 3 doubled  244 kHz        765 kHz
+as above, xmp2 0.9 um                                          234 kHz        753 kHz
+xmn1 0.6 um, xmp1 on foot (forward body bias)                  231 kHz        764 kHz
+=============================================================  =============  ==============
 
 No sizing gains more than 10 % at slow, and each costs the rate at tt, so the present sizes were
 kept. Every wider device on mem or outb adds about as much charge as it saves in time. The
