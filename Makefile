@@ -21,7 +21,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-typical:
+typical: layout
 	signoff sim $(CONFIG) function --corner tt -j 1
 
 budget:

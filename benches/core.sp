@@ -15,8 +15,8 @@ itest vddn mem pwl(0 0 100n 0 110n {itest})
 cdac mem 0 {cdac}
 crails vddn 0 10f
 crailsl vddl 0 10f
-xcore mem level out outb outn weight weight weight weight foot vddn vddl 0 capspyk_core
-xls out outn foot level spike vddl 0 capspyk_ls
+xcore mem level levelb out outb outn weight weight weight weight foot vddn vddl 0 capspyk_core
+xls out outn foot level levelb spike vddl 0 capspyk_ls
 vweight weight 0 {vddl}
 
 * starting point as in the whole-ip fixture

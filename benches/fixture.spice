@@ -2,20 +2,23 @@
 
 .include ../ip/capspyk.spice
 
-* the operating point holds mem at vss, so that iref starts settled at the bench's own code
-* and the neuron starts at the bottom of a cycle
-.ic v(xdut.mem)=0
+* the operating point holds the core at the bottom of a cycle, so that iref starts settled at the
+* bench's own code. with mem alone held it failed at some codes at tt and slow, because reset1 and
+* the regeneration loop have no defined level there.
+.ic v(xdut.mem)=0 v(xdut.xcore.reset1)=0 v(xdut.out)=0 v(xdut.outb)={vdd*(1-ramp)} v(xdut.outn)={vdd*(1-ramp)}
+.ic v(xdut.xcore.o1)=0 v(xdut.xcore.hold)=0
 
 * the operating point fails to converge without shunts and a first guess of the floating nodes.
 * 1e13 ohm draws at most 40 fA a node, well below the leakage that the rows judge. newton from
 * the first guess failed at some codes and corners, so gmin stepping starts at once (noopiter).
 .option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20 noopiter
 .nodeset v(xdut.out)=0 v(xdut.outb)={vdd} v(spike)=0 v(iref)={vdd/2}
-.nodeset v(xdut.outn)={vdd} v(xdut.level)=0 v(xdut.xcore.boost)={vdd} v(xdut.xcore.hold)=0
+.nodeset v(xdut.outn)={vdd} v(xdut.level)=0 v(xdut.levelb)={vddl} v(xdut.xcore.boost)={vdd} v(xdut.xcore.hold)=0
+.nodeset v(xdut.xcore.latch)=0 v(xdut.xcore.o1)=0 v(xdut.xcore.up4)={vddl}
 .nodeset v(xdut.xcore.reset1)=0 v(xdut.xcore.reset2)=0 v(xdut.xcore.reset3)=0
 .nodeset v(xdut.foot)={code > 0.5 ? 0 : vddl} v(xdut.xcore.enable0)=0 v(xdut.xcore.enable1)=0 v(xdut.xcore.enable2)=0
 .nodeset v(xdut.xcore.enable3)=0 v(xdut.xcore.up1)={vddl} v(xdut.xcore.up2)={vddl} v(xdut.xcore.up3)={vddl/2}
-.nodeset v(xdut.xls.mirror)={vddl} v(xdut.xls.diode)={vddl-0.3} v(xdut.xls.levelb)={vddl}
+.nodeset v(xdut.xls.mirror)={vddl} v(xdut.xls.diode)={vddl-0.3} v(xdut.xls.stack)=0
 .nodeset v(xdut.xdac.source0)={vdd/2} v(xdut.xdac.source1)={vdd/2} v(xdut.xdac.source2)={vdd/2}
 .nodeset v(xdut.xdac.source3)={vdd/2} v(xdut.xdac.mid0)={vdd} v(xdut.xdac.mid1)={vdd}
 .nodeset v(xdut.xdac.mid2)={vdd} v(xdut.xdac.mid3)={vdd}

@@ -31,7 +31,7 @@ vsense outdrv out 0
 vlogic logic 0 {vddl}
 rlogic logic vddl 1
 
-xdut out outb 0 level spike vddl 0 capspyk_ls
+xdut out outb 0 level levelb spike vddl 0 capspyk_ls
 
 * load: kit buffer on its own supply, wire, reset enable gates of the core on level
 vloadsup loadsup 0 {vddl}

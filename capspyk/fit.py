@@ -107,7 +107,8 @@ NODESETS = [
     ("core", "boost", "{vdd}"), ("core", "hold", "0"), ("core", "reset1", "0"), ("core", "reset2", "0"),
     ("core", "reset3", "0"), ("core", "enable0", "0"), ("core", "enable1", "0"), ("core", "enable2", "0"),
     ("core", "enable3", "0"), ("core", "up1", "{vddl}"), ("core", "up2", "{vddl}"), ("core", "up3", "{vddl/2}"),
-    ("ls", "mirror", "{vddl}"), ("ls", "diode", "{vddl-0.3}"), ("ls", "levelb", "{vddl}"),
+    ("core", "up4", "{vddl}"), ("core", "latch", "0"), ("core", "o1", "0"),
+    ("ls", "mirror", "{vddl}"), ("ls", "diode", "{vddl-0.3}"), ("ls", "stack", "0"),
     ("dac", "source0", "{vdd/2}"), ("dac", "source1", "{vdd/2}"), ("dac", "source2", "{vdd/2}"),
     ("dac", "source3", "{vdd/2}"), ("dac", "mid0", "{vdd}"), ("dac", "mid1", "{vdd}"), ("dac", "mid2", "{vdd}"),
     ("dac", "mid3", "{vdd}"),
@@ -118,6 +119,14 @@ def fixture(setup, code=15, reference="sink", newton=False):
     text = setup.text()
     nodesets = [f".nodeset v({name})={value}" for block, net, value in NODESETS
                 if (name := inner_net(text, block, net))]
+
+    # the transient operating point holds the core at the bottom of a cycle, as in the benches;
+    # with mem alone held it failed at some codes at tt and slow
+    held = [".ic v(out)=0 v(outb)={vdd} v(outn)={vdd}"]
+    for net in ("reset1", "o1", "hold"):
+        if name := inner_net(text, "core", net):
+            held.append(f".ic v({name})=0")
+    nodesets += held
     if reference == "sink":
         # the reference as in the whole-ip benches: 1 na with 5 gohm and 1 pf
         reference_lines = [
@@ -137,6 +146,7 @@ def fixture(setup, code=15, reference="sink", newton=False):
         ".option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20" + ("" if newton else " noopiter"),
         ".nodeset v(out)=0 v(outb)={vdd} v(outn)={vdd} v(level)=0 v(spike)=0",
         ".nodeset v(foot)={code > 0.5 ? 0 : vddl}",
+        ".nodeset v(xdut.levelb)={vddl}",
         *nodesets,
         f".param code={code}",
         ".param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}",

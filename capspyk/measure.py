@@ -30,9 +30,16 @@ RAMP_LOW = 0.2
 RAMP_HIGH = 0.8
 UNITS = 10
 CHARGE_CODES = (1, 15)
+TRIP_CODES = (1, 2, 3, 4)
+TRIP_SLOPE_SPREAD = 2.0
 CUTOFF_ALLOWANCE = 2e-6
 CODE15_MIN_CYCLES = 5
 EDGE_TOLERANCE = 20e-9
+ORDER_RUNS = {"vddn_absent": ("vddl",), "vddl_first": ("vddl", "vddn"), "vddn_first": ("vddn", "vddl")}
+ORDER_MIN_CYCLES = 5
+ORDER_TAIL = 100e-6
+ABSENT_LIMIT = 0.01
+SUPPLY_SHARE = 0.05
 WEIGHT_BITS = ("w0", "w1", "w2", "w3")
 FAULTS_SHOWN = 10
 REFERENCE_SUPPLY = 0.350
@@ -178,6 +185,8 @@ def read_assignments(path):
         match = ASSIGNMENT.fullmatch(line)
         if not match or not is_number(match[2]) or not math.isfinite(float(match[2])):
             raise MeasureError(f"{path}:{number}: garbled line '{line.strip()}', expected 'name = number'")
+        if match[1] in entries:
+            raise MeasureError(f"{path}:{number}: '{match[1]}' appears twice")
         entries[match[1]] = float(match[2])
     if not entries:
         raise MeasureError(f"{path}: empty file")
@@ -302,16 +311,24 @@ def overhead(wave, cycles):
 
 # membrane ramp and charge a cycle
 
-def ramp_terms(wave, cycles, code):
+@dataclass
+class Ramps:
+    trips: np.ndarray
+    levels: np.ndarray
+    lows: np.ndarray
+    slopes: np.ndarray
+    starts: np.ndarray
+
+
+def membrane_ramps(wave):
     time, mem = wave.time, wave["mem"]
     trips = crossings(time, wave["outb"], wave["vddn"] / 2, rising=False)
     if trips.size < 2:
         raise MeasureError(f"{wave.source}: {trips.size} falls of outb in the window, at least 2 needed for a ramp")
     levels = np.interp(trips, time, mem)
-    rises = crossings(time, spike_ratio(wave), HALF, rising=True)
 
     # one ramp from the lowest mem after each trip up to the next trip
-    lows, slopes, befores, afters = [], [], [], []
+    lows, slopes, starts = [], [], []
     for start, stop, trip in zip(trips[:-1], trips[1:], levels[1:]):
         inside = (time > start) & (time < stop)
         points = np.concatenate(([start], time[inside], [stop]))
@@ -328,16 +345,26 @@ def ramp_terms(wave, cycles, code):
                 raise MeasureError(f"{wave.source}: no ramp through {share:.0%} of the trip after {start * 1e6:.4g} us")
             marks.append(passes[-1])
         slope = (RAMP_HIGH - RAMP_LOW) * height / (marks[1] - marks[0])
+        lows.append(low)
+        slopes.append(slope)
+        starts.append(marks[0] - RAMP_LOW * height / slope)
+    return Ramps(trips, levels, np.array(lows), np.array(slopes), np.array(starts))
+
+
+def ramp_terms(wave, cycles, code):
+    time = wave.time
+    ramps = membrane_ramps(wave)
+    rises = crossings(time, spike_ratio(wave), HALF, rising=True)
+    befores, afters = [], []
+    for start, stop, begin in zip(ramps.trips[:-1], ramps.trips[1:], ramps.starts):
         spike = rises[(rises > start) & (rises < stop)]
         if not spike.size:
             raise MeasureError(
                 f"{wave.source}: no spike pulse between the trips at {start * 1e6:.4g} and {stop * 1e6:.4g} us")
-        lows.append(low)
-        slopes.append(slope)
         befores.append(spike[0] - start)
-        afters.append(marks[0] - RAMP_LOW * height / slope - spike[0])
+        afters.append(begin - spike[0])
 
-    trip, low, slope = np.mean(levels), np.mean(lows), np.mean(slopes)
+    trip, low, slope = np.mean(ramps.levels), np.mean(ramps.lows), np.mean(ramps.slopes)
     current = code / UNITS * integrate(time, wave["iref"], wave.start, wave.end) / (wave.end - wave.start)
     capacitance = current / slope
     charge = capacitance * (trip - low)
@@ -355,6 +382,27 @@ def ramp_terms(wave, cycles, code):
         f"overhead_before_c{code}_us": np.mean(befores) * 1e6,
         f"overhead_after_c{code}_us": np.mean(afters) * 1e6,
     }
+
+
+def static_trip(points):
+    # inverter 1 trips late by its delay times the ramp slope, so the trip against the slope is a
+    # line whose value at zero slope is the static trip and whose gradient is the delay
+    codes = sorted(points)
+    if len(codes) < 2:
+        raise MeasureError(f"the static trip needs the ramps of at least 2 codes, {len(codes)} given")
+    slopes = np.array([points[code][0] for code in codes], dtype=float)
+    trips = np.array([points[code][1] for code in codes], dtype=float)
+    if not (np.all(np.isfinite(slopes)) and np.all(np.isfinite(trips))):
+        raise MeasureError(f"slope or trip not a number at codes {codes}")
+    if np.any(slopes <= 0):
+        raise MeasureError(f"a ramp slope of codes {codes} is not positive")
+    if slopes.max() < TRIP_SLOPE_SPREAD * slopes.min():
+        raise MeasureError(
+            f"ramp slopes of codes {codes} span only {slopes.max() / slopes.min():.3g} times, "
+            f"at least {TRIP_SLOPE_SPREAD:g} needed to extrapolate to zero slope")
+    offsets = slopes - slopes.mean()
+    delay = np.sum(offsets * (trips - trips.mean())) / np.sum(offsets ** 2)
+    return trips.mean() - delay * slopes.mean(), delay
 
 
 # spike pulses
@@ -650,7 +698,7 @@ def measure_function(directory):
 
 
 def measure_codes(directory):
-    rates, irregular, tops, lows, terms = {}, [], [], [], {}
+    rates, irregular, tops, lows, terms, trip_points = {}, [], [], [], {}, {}
     errors = 0
     for code in range(16):
         wave = load_run(directory / f"wave_c{code}.txt", read_window(directory, f"t0_c{code}"))
@@ -668,6 +716,9 @@ def measure_codes(directory):
         irregular.append(irregularity(spans))
         if code in CHARGE_CODES:
             terms.update(ramp_terms(wave, cycles, code))
+        if code in TRIP_CODES:
+            ramps = membrane_ramps(wave)
+            trip_points[code] = (np.mean(ramps.slopes), np.mean(ramps.levels))
         if code == 15:
             overhead15 = overhead(wave, cycles)
 
@@ -689,6 +740,11 @@ def measure_codes(directory):
     }
     figures.update({f"rate_c{code}_khz": rates[code] / 1e3 for code in range(1, 16)})
     figures.update(terms)
+    try:
+        trip, delay = static_trip(trip_points)
+    except MeasureError as error:
+        raise MeasureError(f"{directory}: {error}") from None
+    figures.update({"vtrip_static_mv": trip * 1e3, "trip_delay_ns": delay * 1e9})
     return figures
 
 
@@ -839,6 +895,26 @@ def measure_startup(directory):
             "burst_us": cycles[last_burst] * 1e6, "cycles": len(cycles), "cycles_after_burst": after}
 
 
+def caught_edges(wave, cycles, falling):
+    # an edge is caught when out of a cycle is up and the spike of that cycle has not risen yet
+    time = wave.time
+    rises = crossings(time, spike_ratio(wave), HALF, rising=True)
+    caught = []
+    for edge in falling:
+        started = cycles[cycles < edge]
+        if not started.size:
+            continue
+        out_rise = started[-1]
+        if np.interp(edge, time, wave["out"]) < np.interp(edge, time, wave["vddn"]) / 2:
+            continue
+        if np.any((rises >= out_rise) & (rises < edge)):
+            continue
+        later = cycles[cycles > edge]
+        spike = rises[(rises >= edge) & (rises < (later[0] if later.size else np.inf))]
+        caught.append((edge - out_rise, spike[0] - edge if spike.size else None))
+    return caught
+
+
 def measure_step(directory):
     wave = read_wave(directory / "wave.txt")
     edges = pin_edges(wave, read_steps(directory / "window.txt"))
@@ -848,7 +924,8 @@ def measure_step(directory):
     spikes = check_spikes(wave, cycles)
 
     # the cut-off may stop a cycle that starts within the allowance after a falling edge; it
-    # must then give no pulse at all, and a partial pulse stays a fault
+    # must then give no pulse at all, and a partial pulse stays a fault. a cycle whose out rose
+    # before the edge is owed its whole pulse
     falling = edges[1::2]
     def aborted(fault):
         since = fault.time - falling
@@ -859,7 +936,7 @@ def measure_step(directory):
     full = np.array([pulse.rise for pulse in pulses(wave, HALF) if pulse.top >= FULL_SWING])
 
     bounds = np.concatenate(([wave.start], edges, [wave.end]))
-    code0_cycles, code15_cycles, delays, spike_top = 0, [], [], 0.0
+    code0_cycles, code15_cycles, delays, spike_top, mem_levels = 0, [], [], 0.0, []
     for index, (start, stop) in enumerate(zip(bounds[:-1], bounds[1:])):
         span = f"code {15 if index % 2 else 0} span from {start * 1e6:.6g} us"
         if index % 2:
@@ -880,9 +957,20 @@ def measure_step(directory):
         if opened >= stop:
             raise MeasureError(f"{wave.source}: {span} ends before its allowance of "
                                f"{CUTOFF_ALLOWANCE * 1e6:g} us is over")
-        if np.interp(opened, wave.time, wave["out"]) >= np.interp(opened, wave.time, wave["vddn"]) / 2:
+        half = np.interp(opened, wave.time, wave["vddn"]) / 2
+        if np.interp(opened, wave.time, wave["out"]) >= half:
             code0_cycles += 1
             faults.append((opened, f"out still high at {opened * 1e6:.6g} us, the end of the allowance in the {span}"))
+        # a cycle under way at the edge, or one that starts within the allowance, must end with
+        # its reset; a ramp that the edge merely stops keeps its charge
+        under_way = index and (np.interp(start, wave.time, wave["out"]) >= np.interp(start, wave.time, wave["vddn"]) / 2
+                               or np.any((cycles >= start) & (cycles < opened)))
+        if under_way:
+            mem = np.interp(opened, wave.time, wave["mem"])
+            mem_levels.append(mem)
+            if mem >= half:
+                faults.append((opened, f"mem at {mem * 1e3:.4g} mV at {opened * 1e6:.6g} us, the end of the allowance "
+                                       f"in the {span}, not below half of vddn ({half * 1e3:.4g} mV)"))
         for cycle in np.flatnonzero((cycles >= opened) & (cycles < stop)):
             code0_cycles += 1
             faults.append((cycles[cycle], f"cycle {cycle + 1} at {cycles[cycle] * 1e6:.6g} us in the {span}"))
@@ -900,11 +988,22 @@ def measure_step(directory):
                 faults.append((above, f"spike at {above * 1e6:.6g} us reaches {top * 100:.4g} % of vddl "
                                       f"in the {span} {limit}"))
 
+    caught = caught_edges(wave, cycles, falling)
+    if not caught:
+        faults.append((wave.start, "no falling edge lands between the rise of out and the rise of spike of a cycle"))
+
     figures = {"pulse_errors": spikes.errors - len(stopped), "stopped_cycles": len(stopped),
                "code0_cycles": code0_cycles, "code15_cycles_min": min(code15_cycles)}
     if len(delays) == len(code15_cycles):
         figures["first_cycle_us"] = max(delays) * 1e6
     figures["code0_spike_pct"] = spike_top * 100
+    if mem_levels:
+        figures["code0_mem_mv"] = max(mem_levels) * 1e3
+    figures["caught_edges"] = len(caught)
+    if caught:
+        figures["edge_after_out_ns"] = min(after for after, _ in caught) * 1e9
+        if all(spike is not None for _, spike in caught):
+            figures["spike_after_edge_ns"] = min(spike for _, spike in caught) * 1e9
     if faults:
         faults.sort(key=lambda fault: fault[0])
         shown = "; ".join(text for _, text in faults[:FAULTS_SHOWN])
@@ -912,6 +1011,101 @@ def measure_step(directory):
         noun = "fault" if len(faults) == 1 else "faults"
         raise MeasureFault(f"{wave.source}: {len(faults)} {noun} over {edges.size} code edges and "
                            f"{len(cycles)} membrane cycles: {shown}{more}", figures)
+    return figures
+
+
+# supply order
+
+def read_order(path):
+    entries = read_assignments(path)
+    keys = ["ramp"] + [f"{run}.{supply}" for run, supplies in ORDER_RUNS.items() for supply in supplies]
+    missing = [key for key in keys if key not in entries]
+    if missing:
+        raise MeasureError(f"{path}: no line '{missing[0]} = seconds'")
+    unknown = [key for key in entries if key not in keys]
+    if unknown:
+        raise MeasureError(f"{path}: line '{unknown[0]}' is not a supply start of the order bench")
+    ramp = entries["ramp"]
+    if ramp <= 0:
+        raise MeasureError(f"{path}: ramp of {ramp:g} s, it must be positive")
+    starts = {run: {supply: entries[f"{run}.{supply}"] for supply in supplies} for run, supplies in ORDER_RUNS.items()}
+    return ramp, starts
+
+
+def check_supply(wave, supply, start, ramp):
+    time, values = wave.time, wave[supply]
+    final = values[-1]
+    if final <= 0:
+        raise MeasureError(f"{wave.source}: {supply} ends at {final:.4g} V")
+    if start + ramp >= wave.end:
+        raise MeasureError(f"{wave.source}: the run ends at {wave.end * 1e6:.6g} us, before {supply} is up "
+                           f"at {(start + ramp) * 1e6:.6g} us")
+    before = np.abs(values[time < start])
+    if before.size and before.max() > SUPPLY_SHARE * final:
+        raise MeasureError(f"{wave.source}: {supply} reaches {before.max():.4g} V before its ramp at "
+                           f"{start * 1e6:.6g} us")
+    after = np.abs(values[time >= start + ramp] / final - 1)
+    if after.max() > SUPPLY_SHARE:
+        worst = time[time >= start + ramp][int(np.argmax(after))]
+        raise MeasureError(f"{wave.source}: {supply} is {after.max() * 100:.3g} % off its final {final:.4g} V "
+                           f"at {worst * 1e6:.6g} us, after its ramp")
+
+
+def absent_run(wave, start, ramp):
+    check_supply(wave, "vddl", start, ramp)
+    highest = np.abs(wave["vddn"]).max()
+    if highest > ABSENT_LIMIT:
+        raise MeasureError(f"{wave.source}: vddn reaches {highest * 1e3:.4g} mV, but it is held at 0")
+    if wave.end - ORDER_TAIL < start + ramp:
+        raise MeasureError(f"{wave.source}: the run ends at {wave.end * 1e6:.6g} us, too short for "
+                           f"{ORDER_TAIL * 1e6:g} us of current after vddl is up")
+    logic = wave["vddl"][-1]
+    settled = wave.since(start + ramp)
+    tail = wave.since(wave.end - ORDER_TAIL)
+    return {"spike_pct": wave["spike"].max() / logic * 100,
+            "spike_after_ramp_pct": settled["spike"].max() / logic * 100,
+            "level_pct": wave["level"].max() / logic * 100,
+            "ivddl_mean_na": integrate(tail.time, tail["ivddl"], tail.start, tail.end) / ORDER_TAIL * 1e9,
+            "ivddl_peak_na": tail["ivddl"].max() * 1e9}
+
+
+def ordered_run(wave, starts, ramp):
+    for supply, start in starts.items():
+        check_supply(wave, supply, start, ramp)
+
+    # spike low while the first supply is up and the other absent, one pulse a cycle once both
+    # are up; a cycle may fire while the later supply is still ramping, which neither window judges
+    first, later = min(starts.values()) + ramp, max(starts.values())
+    up = later + ramp
+    early = wave.since(first, later)
+    judged = wave.since(up)
+    cycles = cycle_times(judged)
+    spikes = check_spikes(judged, cycles)
+    return up, {"early_spike_pct": early["spike"].max() / wave["vddl"][-1] * 100, "cycles": len(cycles),
+                "pulse_errors": spikes.errors}, spikes.faults
+
+
+def measure_order(directory):
+    ramp, starts = read_order(directory / "window.txt")
+    absent = absent_run(read_wave(directory / "wave_vddn_absent.txt"), starts["vddn_absent"]["vddl"], ramp)
+    details = {f"vddn_absent_{name}": value for name, value in absent.items()}
+
+    # pulse faults count in the row; too few cycles leave the run unjudged
+    highest, errors, short, faults = absent["spike_after_ramp_pct"], 0, [], []
+    for run in ("vddl_first", "vddn_first"):
+        wave = read_wave(directory / f"wave_{run}.txt")
+        up, terms, spike_faults = ordered_run(wave, starts[run], ramp)
+        details.update({f"{run}_{name}": value for name, value in terms.items()})
+        highest = max(highest, terms["early_spike_pct"])
+        errors += terms["pulse_errors"]
+        faults += [f"{run}: {fault.describe()}" for fault in spike_faults]
+        if terms["cycles"] < ORDER_MIN_CYCLES:
+            short.append(f"{run}: {terms['cycles']} membrane cycles after both supplies are up at "
+                         f"{up * 1e6:.6g} us, at least {ORDER_MIN_CYCLES} needed")
+
+    figures = {"absent_spike_pct": highest, "pulse_errors": errors, **details}
+    if short:
+        raise MeasureFault(f"{directory}: {'; '.join(short + faults[:FAULTS_SHOWN])}", figures)
     return figures
 
 
@@ -925,6 +1119,7 @@ BENCHES = {
     "supply": measure_supply,
     "startup": measure_startup,
     "step": measure_step,
+    "order": measure_order,
     "core": measure_core,
 }
 

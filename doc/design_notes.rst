@@ -9,6 +9,108 @@ loads that the IP netlists held until the IP was drawn.
 Neuron core
 -----------
 
+Interlocked core
+~~~~~~~~~~~~~~~~
+
+The drawn IP of the previous revision lost a quarter of its code 15 rate at tt to the wiring at
+mem, and spent half of a code 15 cycle at slow outside the ramp, with the hold waiting for level
+to fall after out had fallen. The present core changes five things.
+
+Interlock. An nMOS gated by levelb (xmni) sits in series with the pull-down of inverter 1, so
+out cannot rise again until the level shifter has ended the last pulse. One pulse a cycle no
+longer depends on the hold, so the hold can release mem as soon as the kick of Cf has been
+returned, and the fall of level overlaps the next ramp.
+
+Hold. A fourth inverter makes hold, a delayed copy of out, from outn. The hold device xmk joins
+mem to the top of the reset stack while hold is high, which lasts until after out has fallen.
+Neither xmk nor xmn3 is gated at vddl levels, so no level-gated device is on mem.
+
+Regeneration. A small inverter (xmna, xmpa), skewed so that o1 rises early in the fall of outb,
+drives an nMOS (xmnf) in parallel with the pull-down of inverter 1. It is off while outb is high,
+so the static trip stays, and it is cut with the pull-down through xmni during the reset.
+
+Recovery boost from reset1. The boost pMOS xmpb was gated by mem and carried 0.53 fF of the
+membrane (AC run of the core at mem 0.08 V, tt, schematic). Its gate now sits on reset1, which
+falls as soon as the stack conducts. Outb then rises during the reset rather than after it,
+while xmk keeps mem on the stack until out has fallen.
+
+Cut-off that lets a cycle finish. At code 0 only the off current of xmql (a pMOS with its gate at
+vddl, about 1 nA at fast) lifts foot toward vddl, and xmnk holds foot down while out is high. A
+cycle whose out has risen therefore completes its pulse and its reset, and the neuron stops at
+the bottom of the next ramp.
+
+Supply order. With vddn absent, out and outn are both low and the Wilson mirror lifted level on
+the off current of its out input, until spike rose by itself (about 100 us at tt). An off nMOS
+of twice the input's size (xmn7) now holds level low at every corner.
+
+Lumped-wiring check
+^^^^^^^^^^^^^^^^^^^
+
+Before the redraw, the schematic was run with the previous drawing's wiring as lumped
+capacitors to vss (mem 2.70, outb 2.42, out 4.00, level 3.98 fF) and with the wiring budgets
+(1.2, 1.0, 1.5, 1.5 fF), in an exploration deck of the whole IP that is not kept (the fixture of
+the benches, codes 1 and 15, about ten cycles each). The slow overhead runs from the fall of outb
+to the start of the next ramp.
+
+==========================================  ========  ========  =====  ========  ========  =====  ========
+core and wiring                             tt, c15   tt, c1    span   slow,     slow, c1  span   overhead,
+                                                                       c15                        slow
+==========================================  ========  ========  =====  ========  ========  =====  ========
+previous core, previous wiring              831 kHz                    342 kHz   47.9 kHz  7.14   1.09 us
+interlocked core, previous wiring           854 kHz   79.3 kHz  10.8   343 kHz   49.0 kHz  7.00   1.14 us
+interlocked core, budget wiring             1024 kHz  93.1 kHz  11.0   420 kHz   59.8 kHz  7.02   0.89 us
+as above, boost gated from reset1           1101 kHz  97.5 kHz  11.3   464 kHz   63.6 kHz  7.29   0.73 us
+==========================================  ========  ========  =====  ========  ========  =====  ========
+
+A span of 10 at slow is out of reach for this core. With Q1 near 1.5 fC and Q15 near 1.9 fC at
+slow (trips of 179 and 250 mV), the span reaches 10 only with an overhead near 0.3 us, and the
+cycle at slow is a chain of five transitions in the 0.30 V domain (out, reset, outb, out, outn)
+of 100 to 250 ns each, every one of them set by a device gated at 0.30 V at ss and 0 C. The
+interlock removed the wait for level (0.43 us), and the boost from reset1 overlapped the recovery
+of outb with the reset, but the chain itself stays.
+
+Variants
+^^^^^^^^
+
+Each row is one change to the core, run in the same exploration deck with the budget wiring.
+
+==================================================================  ========  ========  =====================
+variant                                                             tt, c15   slow, c15 result
+==================================================================  ========  ========  =====================
+regeneration gated by out instead of o1 (previous wiring)           787 kHz             kept o1
+regeneration inverter with an nMOS of 0.15 x 0.13 um                1020 kHz  940 kHz   o1 never fell at slow,
+                                                                                        the neuron fired at
+                                                                                        mem 21 mV
+regeneration inverter with an nMOS of 0.15 x 0.25 um (kept)         1015 kHz  421 kHz
+xmpb 0.6 um wide                                                    973 kHz   437 kHz   tt lost
+xmn2 0.3 um wide                                                    1006 kHz            tt lost
+xmp2 0.3 um wide                                                    1025 kHz  390 kHz   slow lost
+xmp1 with its well on vddl (lower static trip)                      1068 kHz  419 kHz   span 8.2 at tt
+xmn3 0.15 um wide                                                   1034 kHz  415 kHz   within 1 %
+dummy on reset1 of 0.6 um instead of 0.3 um                         1082 kHz            span 9.1 at tt
+xmn1 0.15 x 0.5 um                                                            400 kHz   slow lost
+keeper on reset3 gated by levelb                                    1024 kHz  420 kHz   leakage spread
+                                                                                        doubled at fast
+boost gated from reset1 (kept)                                      1101 kHz  464 kHz
+==================================================================  ========  ========  =====================
+
+Failures met
+^^^^^^^^^^^^
+
+- Keeper on reset3. A levelb-gated keeper on the bottom node of the reset stack gave the node a
+  defined level, but it left two devices between reset1 and vss. At fast and code 1 with mismatch
+  the seeds that leaked most ran at 58.8 and 69.5 kHz with it against 83.4 and 79.0 kHz without
+  (seeds 30 and 8). The keeper was removed, and the dummy on reset1 (xmd, gated by levelb) gives
+  back most of the charge that the fall of level takes from the stack's top node.
+- Operating point. With mem alone held at vss, the transient operating point failed at tt and
+  slow (step and startup benches, schematic). reset1 floats between the off reset devices and the
+  off stack. The fixture now holds reset1 at vss with mem.
+- Time step at the regeneration. Whole-IP runs on the schematic stop with 'timestep too small'
+  at node vddn during the fall of outb, where xmnf and the regeneration inverter act, in some runs
+  and not in others (5 of 30 seeds at fast and code 1, the supply order bench at tt). Removing
+  xmnf cleared four of four such seeds, and so did 0.3 fF on o1 in one deck. The extracted netlist
+  carries wiring on o1 and latch.
+
 Revised core
 ~~~~~~~~~~~~
 
@@ -59,7 +161,7 @@ from level. C is kept, with the sizes of the present netlist (xmn2 0.15 x 1 um, 
 xmh 0.15 x 0.5 um, level shifter inputs 0.3 x 1 um). In the same exploration deck with the real DAC,
 an ideal 1 nA reference and 1 fF of wire on mem, the kept core gave 1.064 MHz at code 15 and tt and
 425 kHz at slow, with a slow overhead of 0.88 us. In the codes bench it gives 1.16 MHz at tt on the
-schematic and 0.866 MHz on the extracted netlist of the drawn IP (section Drawn IP).
+schematic and 0.866 MHz on the extracted netlist of the drawn IP (section First drawing).
 
 Charge and overhead at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -70,7 +172,7 @@ before spike rises (the regeneration of inverter 1 at a slow ramp and the level 
 rest in the reset (0.15 us), the recovery of outb (0.13 us), the fall of out (0.10 us) and of outn
 and level (0.3 us). The charge at slow is also larger than at tt (2.2 against 1.3 fC), because the
 trip of inverter 1 with both devices at ss and 0 C lies near 0.23 V. Both keep the span at slow
-below 10. The drawn IP is slower still (section Function and span at slow on the drawn IP).
+below 10. The drawn IP is slower still (section Function and span at slow on the first drawing).
 
 Cut-off during a cycle
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -86,10 +188,10 @@ standby: at code 0 the footer stacks have vddl across them, and their drain-indu
 about 1.7 nW at fast (idle bench, fast, schematic: 7.56 nW total, of which the IP's own 2.39 nW,
 against 5.82 and 0.65 nW with foot lifted to vddn).
 
-Drawn IP
-~~~~~~~~
+First drawing
+~~~~~~~~~~~~~
 
-The drawn IP carries about 2.7 fF of wiring at mem, 4.0 fF at out, 2.4 fF at outb and 4.0 fF at
+The first drawing of the IP carried about 2.7 fF of wiring at mem, 4.0 fF at out, 2.4 fF at outb and 4.0 fF at
 level (extracted netlist, capacitance only). Mem's wiring is the DAC drain strip, the run across
 the dummy column and the gap between the wells, the poly line through inverter 1, and Cf's via
 stack to its top plate. The code 15 rate fell from 1.16 MHz on the schematic to 0.87 MHz at tt and
@@ -99,8 +201,46 @@ poly line through inverter 1 gained 0.3 fF. Two more levers were not taken in ti
 bottom plate, so that it need not climb to TopMetal1, and a core placed inside the DAC's dummy
 ring.
 
-Function and span at slow on the drawn IP
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Compact drawing
+~~~~~~~~~~~~~~~
+
+The IP was redrawn around the interlocked core. The DAC's east dummy column moved to one poly
+space from the bit rows, and the core abuts it: xmp1 in a bump of the DAC well, the mem poly line
+through xmn1, the xmn3 and xmk drains on either side of the mem contact, and the reset stack
+under xmn3. The level shifter's nMOS row and its vddl well follow under the core's rows, with the
+code 0 cut-off in the same well. Each placement below passed LVS against the schematic of its
+time. Wiring is the sum of the extracted capacitors on each net (capspyk.wiring), and the rates
+are the layout_rate bench at code 15 (layout configuration, extracted).
+
+=========================================================  =====  =====  =====  =====  =========  =========
+placement                                                  mem    outb   out    level  tt         slow
+=========================================================  =====  =====  =====  =====  =========  =========
+budget                                                     1.2    1.0    1.5    1.5
+previous drawing, previous core                            2.70   2.42   4.00   3.98   0.866 MHz  0.328 MHz
+1: core against the dummy column, mem on metal2 from the   2.50   1.75   4.00   2.97   0.952 MHz  no value
+   last DAC drain, Cf east of the mem contact
+2: level shifter input in the core's nMOS row              2.50   1.75   3.35   3.09   0.948 MHz
+3: level on one metal2 line, outn on metal4                2.50   1.75   3.76   2.98   0.943 MHz  0.348 MHz
+4: first DRC-clean cut, out bar over the long gates        2.50   1.75   3.75   2.83   0.945 MHz  0.348 MHz
+5: boost gated from reset1, mem line ending at xmn1,       2.40   1.77   3.38   2.77   1.019 MHz  0.396 MHz
+   outn on metal2 over the nMOS rail
+=========================================================  =====  =====  =====  =====  =========  =========
+
+The operating point of placement 1 at slow failed, as did those of several benches at tt and slow
+until the fixture held the core's state at the bottom of a cycle (section Interlocked core). A
+trial of mem on the bottom plate of Cf, with the plate over the DAC's east column, gave mem 2.46
+and out 3.91 fF, so mem stays on the top plate.
+
+None of the wiring budgets is met. Of the 2.40 fF on mem, about 0.55 fF is the drain line inside
+the DAC, 0.22 fF the metal2 crossing to the core, 0.9 fF the gate line and the two drains in the
+core, and 0.7 fF the Cf branch, of which 0.28 fF is the PCell's plate and the rest the TopMetal1
+strap (1.64 um wide at least) and its via stack. Without the DAC's share mem still carries about
+1.8 fF, so 1.2 fF is out of reach in this arrangement. Out is set by a 5.4 um metal4 run from the
+xmn3 gate to the inverter 2 drains and its coupling to foot (0.57 fF) and, through Cf's edge, to
+mem (0.36 fF).
+
+Function and span at slow on the first drawing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the extracted netlist code 8 spikes at 237 kHz at slow (codes bench, slow), and the function
 row needs about 275 kHz for five closed cycles in its 20 us window. The charge a cycle at code 15

@@ -25,7 +25,7 @@ class Device:
     """A placed MOS PCell. A turned device has a vertical channel, with its contacts below and above it."""
 
     def __init__(self, sheet, kind, w, l, x, y, turned=False, fingers=1):
-        self.sheet, self.l = sheet, l
+        self.sheet, self.l, self.turned = sheet, l, turned
         master = sheet.pcell(kind, w=f"{round(w * fingers, 3)}u", l=f"{l}u", ng=str(fingers))
         activ = sheet.extent(master, "activ")
 
@@ -60,16 +60,61 @@ class Device:
     def gate_x(self):
         return self.poly.center().x
 
-    def gate(self, side="up", reach=0.32):
-        """Draws a contacted poly pad beyond the end of the channel and returns its centre."""
-        x = self.gate_x
-        y = self.activ.top + reach if side == "up" else self.activ.bottom - reach
-        half = max(self.l, 0.30) / 2
-        edge = self.poly.top if side == "up" else self.poly.bottom
-        self.sheet.box("poly", x - self.l / 2, edge, x + self.l / 2, y)
-        self.sheet.box("poly", x - half, y - 0.15, x + half, y + 0.15)
+    @property
+    def gate_y(self):
+        return self.poly.center().y
+
+    def gate(self, side="up", reach=0.32, shift=0.0):
+        """Draws a contacted poly pad beyond the end of the channel and returns its centre. Shift moves the pad
+        along a long gate."""
+        neck = min(self.l, 0.3) / 2
+        if side in ("up", "down"):
+            x = self.gate_x + shift
+            y = self.activ.top + reach if side == "up" else self.activ.bottom - reach
+            edge = self.poly.top if side == "up" else self.poly.bottom
+            self.sheet.box("poly", x - neck, edge, x + neck, y)
+        else:
+            y = self.gate_y + shift
+            x = self.activ.right + reach if side == "right" else self.activ.left - reach
+            edge = self.poly.right if side == "right" else self.poly.left
+            self.sheet.box("poly", edge, y - neck, x, y + neck)
+        self.sheet.box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
         self.sheet.contact(x, y)
         return db.DPoint(x, y)
+
+
+class Strip:
+    """Devices end to end on one active area, each sharing its first contact with the last of the one before.
+
+    The contact line is the cross coordinate of the lowest contact (highest with anchor "high"), so that
+    devices of different widths share whole contacts. Step -1 runs the strip left or down."""
+
+    def __init__(self, sheet, kind, start, line, turned=False, step=1, anchor="low"):
+        self.sheet, self.kind, self.turned, self.step, self.anchor = sheet, kind, turned, step, anchor
+        self.start, self.line, self.devices = start, line, []
+
+    def add(self, size, space=None):
+        w, l = size
+        master = self.sheet.pcell(self.kind, w=f"{w}u", l=f"{l}u", ng="1")
+        activ = self.sheet.extent(master, "activ")
+        contacts = [box.center().y - activ.bottom for box in self.sheet.boxes(master, "cont")]
+        contact = max(contacts) if self.anchor == "high" else min(contacts)
+        if self.devices:
+            self.start = self.end - 0.3 * self.step if space is None else self.end + space * self.step
+        low = self.start if self.step > 0 else self.start - activ.width()
+        if self.turned:
+            device = Device(self.sheet, self.kind, w, l, self.line - activ.height() + contact, low, turned=True)
+        else:
+            device = Device(self.sheet, self.kind, w, l, low, self.line - contact)
+        self.devices.append(device)
+        return device
+
+    @property
+    def end(self):
+        box = self.devices[-1].activ
+        if self.turned:
+            return box.top if self.step > 0 else box.bottom
+        return box.right if self.step > 0 else box.left
 
 
 class Sheet:
@@ -92,6 +137,10 @@ class Sheet:
     def extent(self, master, name):
         return master.dbbox_per_layer(self.layer(name))
 
+    def length(self, kind, size):
+        master = self.pcell(kind, w=f"{size[0]}u", l=f"{size[1]}u", ng="1")
+        return self.extent(master, "activ").width()
+
     def box(self, name, x1, y1, x2, y2):
         self.cell.shapes(self.layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
@@ -99,6 +148,8 @@ class Sheet:
         half = width / 2
         points = [(point.x, point.y) if isinstance(point, db.DPoint) else point for point in points]
         for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if abs(x1 - x2) > 1e-6 and abs(y1 - y2) > 1e-6:
+                raise ValueError(f"{name} wire from ({x1:.3f}, {y1:.3f}) to ({x2:.3f}, {y2:.3f}) is not straight")
             self.box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
     def contact(self, x, y):
@@ -116,11 +167,29 @@ class Sheet:
             half = 0.155 if level in (first, last) else 0.195
             self.box(METALS[level], x - half, y - half, x + half, y + half)
 
+    def lift(self, pad):
+        """A via over a contacted poly pad, raised so that its metal1 reaches no lower than the pad's."""
+        point = db.DPoint(pad.x, pad.y + 0.05)
+        self.box("metal1", pad.x - 0.14, pad.y - 0.13, pad.x + 0.14, point.y + 0.155)
+        self.via(point.x, point.y, pads=("metal2",))
+        return point
+
+    def patch(self, point, turned=True):
+        """Metal1 of minimum area on a contact that no wire reaches."""
+        if turned:
+            self.box("metal1", point.x - 0.13, point.y - 0.18, point.x + 0.13, point.y + 0.18)
+        else:
+            self.box("metal1", point.x - 0.18, point.y - 0.13, point.x + 0.18, point.y + 0.13)
+
     def label(self, name, text, x, y):
         self.cell.shapes(self.layer(name, LABEL)).insert(db.DText(text, db.DTrans(x, y)))
 
     def device(self, kind, w, l, x, y, turned=False, fingers=1):
         return Device(self, kind, w, l, x, y, turned, fingers)
+
+    def hang(self, kind, size, x, middle):
+        """A turned device whose contacts stand on x and whose gate is centred on middle."""
+        return Strip(self, kind, middle - self.length(kind, size) / 2, x, turned=True).add(size)
 
     def tie(self, kind, x, y, w=1.0, l=1.0):
         master = self.pcell(kind, w=f"{w}u", l=f"{l}u")
@@ -147,7 +216,8 @@ def draw_dac(sheet, x0, y0):
     empty = DAC_BITS[1].index(".")
     spread = [0.03 * sum(1 for gap in (empty - 1, empty, empty + 1) if gap < index) for index in range(count)]
     xs = [x0] + [x0 + 1.4 + UNIT_PITCH * index + spread[index] for index in range(count)]
-    xs.append(xs[-1] + 1.3)
+    # the east column stands one poly space clear of the bit rows, so that mem leaves the array short
+    xs.append(xs[-1] + 0.84)
     west, east = xs[0] - 0.5, xs[-1] + 0.8
     y_low = y0 + length + 0.3
     y_bits = y_low + length + 0.3
@@ -196,7 +266,7 @@ def draw_dac(sheet, x0, y0):
 
     # bit rows
     mem_y = y_bits + length - 0.15
-    sheet.box("psd", xs[1] - 0.18, y_bits - 0.3, xs[count] + 0.48, y_bits + pair + 0.3)
+    sheet.box("psd", xs[1] - 0.18, y_bits - 0.3, xs[-1], y_bits + pair + 0.3)
     sources = {}
     for column, (upper, lower) in enumerate(zip(*DAC_BITS), start=1):
         x = xs[column]
@@ -220,10 +290,9 @@ def draw_dac(sheet, x0, y0):
         sheet.wire("metal1", 0.26, (xs[1] - 0.22, middle), (iref_x, middle))
         sheet.via(iref_x, middle, pads=("metal1",))
         iref_ends.append(middle)
-    exit_x = xs[count] + 0.75
+    exit_x = xs[count] + 0.15
     sheet.box("metal1", xs[1] + 0.07, mem_y - 0.08, exit_x, mem_y + 0.08)
     sheet.via(exit_x, mem_y, pads=("metal1",))
-    sheet.wire("metal2", 0.2, (exit_x - 0.05, mem_y), (east + 0.34, mem_y))
 
     # sources to metal3 tracks over the reference rows
     collectors = {bit: xs[0] - 1.9 - TRACK_PITCH * bit for bit in range(4)}
@@ -253,9 +322,9 @@ def draw_dac(sheet, x0, y0):
     sheet.box("nwell", west - 1.25, y0 - 0.31, east + 0.35, top + 0.31)
 
     return {
-        "mem": db.DPoint(east + 0.34, mem_y),
+        "mem": db.DPoint(exit_x, mem_y),
         "well": east + 0.35,
-        "ring": east - 0.2,
+        "ring": east,
         "iref": db.DPoint(iref_x, top + 0.4),
         "floor": y0 - 0.31,
         "ring_y": y0 + length / 2,
@@ -310,347 +379,367 @@ def draw_bits(sheet, west, top, collectors, ring_y, rails):
     return {"foot": rows[0]["xmea"].right.x, "vss": rows[0]["xmeb"].left.x, "lines": lines, **weights}
 
 
-# core reset row, west to east; xmk and xmn3 share the mem drain
-CORE_ROW = {"xmk": (0.15, 0.13), "xmn3": (0.3, 1.0), "xms1": (0.15, 0.13), "xmh": (0.15, 0.5),
-            "xmnb": (0.15, 0.13), "xms2": (0.15, 0.13), "xms3": (0.15, 0.13)}
-# east of the mem line, one gate down each: inverter 2, the outn inverter
-CORE_COLUMNS = [
-    {"xmn2": (0.15, 1.0), "xmp2": (0.6, 0.25)},
-    {"xmn4": (0.15, 1.0), "xmp4": (0.3, 0.25)},
-]
-COLUMN_PITCH = 2.2
-CLAMP = (0.15, 1.0)
+# neuron core sizes, width and length in um as in the schematic
+CORE = {
+    "xmn1": (0.15, 1.0), "xmp1": (0.15, 0.13), "xmni": (0.15, 0.13),
+    "xmna": (0.15, 0.25), "xmpa": (0.3, 0.25), "xmnf": (0.15, 1.0),
+    "xmpb": (0.3, 0.25), "xmnb": (0.15, 0.13),
+    "xmn2": (0.15, 1.0), "xmp2": (0.6, 0.25),
+    "xmn4": (0.15, 1.0), "xmp4": (0.3, 0.25),
+    "xmn6": (0.15, 1.0), "xmp6": (0.3, 0.25),
+    "xmnz": (0.15, 1.0),
+    "xmn3": (0.3, 1.0), "xmk": (0.15, 0.5),
+    "xms1": (0.15, 0.13), "xms2": (0.15, 0.13), "xms3": (0.15, 0.13),
+    "xmd": (0.3, 0.13),
+    "xmq0": (0.15, 0.13), "xmq1": (0.15, 0.13), "xmq2": (0.15, 0.13), "xmq3": (0.15, 0.13),
+    "xmql": (1.0, 0.13), "xmnk": (0.15, 0.13),
+}
 CF = (1.15, 1.15)
-ROW_DROP = 2.0
 
 
-def draw_core(sheet, mem, well):
-    """Runs the mem line east from mem, outside the dac well edge at well, with the reset row below it."""
-    y3 = mem.y
+def draw_core(sheet, dac):
+    """Places the core east of the dac's dummy column, the mem gate line at the height of the dac's output.
+    Returns the points where nets leave the block."""
+    ring, ym = dac["ring"], dac["mem"].y
+    size = CORE
 
-    # mem line: one poly strip through xmp1 in a bump of the dac well, xmn1 in the gap between the
-    # wells and xmpb in the foot well
-    def hang(kind, w, l, x):
-        offset = (0.37 if w < 0.3 else 0.34) + l / 2
-        return sheet.device(kind, w, l, x, y3 - offset, turned=True)
-
-    mp1 = hang("pmos", 0.15, 0.13, mem.x + 0.32)
+    # inverter 1 and the reset column
+    mp1 = sheet.hang("pmos", size["xmp1"], ring + 0.36, ym)
     bump = mp1.activ.right + 0.31
-    mn1 = hang("nmos", 0.15, 1.0, bump + 0.31)
-    mpb = hang("pmos", 0.3, 0.25, bump + 1.8 + 0.31)
-    mem_x = mn1.activ.right + 0.3
-    sheet.box("nwell", well - 0.1, mp1.activ.bottom - 0.31, bump, mp1.activ.top + 0.31)
-    sheet.box("poly", mem.x - 0.15, y3 - 0.065, mpb.poly.left + 0.01, y3 + 0.065)
-    sheet.box("poly", mem.x - 0.15, y3 - 0.15, mem.x + 0.15, y3 + 0.15)
-    sheet.box("poly", mn1.poly.right - 0.01, y3 - 0.15, mem_x + 0.15, y3 + 0.15)
-    sheet.contact(mem.x, y3)
-    sheet.contact(mem_x, y3)
+    pick = db.DPoint(bump, ym)
+    column_a = bump + 0.46
+    mk = Strip(sheet, "nmos", ym + 0.135, column_a, turned=True).add(size["xmk"])
+    below = Strip(sheet, "nmos", ym - 0.135, column_a, turned=True, step=-1)
+    chain = {name: below.add(size[name]) for name in ("xmn3", "xmd", "xms1", "xms2", "xms3")}
+    mn7 = below.add(SHIFTER["xmn7"])
+    mn3 = chain["xmn3"]
 
-    # reset row, hung below the line so that the shared drain stands under the mem contact
-    row_unit = sheet.extent(sheet.pcell("nmos", w="0.15u", l="0.13u", ng="1"), "activ").width()
-    row, x, y0 = {}, mem_x - row_unit - 0.15, y3 - ROW_DROP
-    for name, (w, l) in CORE_ROW.items():
-        row[name] = sheet.device("nmos", w, l, x, y0)
-        x = row[name].activ.right + 0.3
-    for first, second in (("xmk", "xmn3"), ("xmn3", "xms1"), ("xms1", "xmh"), ("xms2", "xms3")):
-        a, b = row[first].right, row[second].left
-        sheet.box("metal1", a.x - 0.08, a.y - 0.155, b.x + 0.08, b.y + 0.155)
-    sheet.wire("metal1", 0.16, (mem_x, row["xmk"].right.y), (mem_x, y3))
-    level = [row[name].gate("down", reach=0.6) for name in ("xmk", "xms1", "xmnb", "xms2", "xms3")]
-    level_end = db.DPoint(row["xms3"].activ.right + 0.5, level[0].y)
-    sheet.wire("metal1", 0.26, level[0], level_end)
-    # the out contact keeps to the far end of the long gate, away from the mem drain
-    pad = row["xmn3"].gate("up")
-    out_gate = db.DPoint(pad.x + 0.35, pad.y)
-    sheet.wire("metal1", 0.26, pad, out_gate)
-    outb_gate = row["xmh"].gate("up")
+    # Column b stands 2 um east of column a, so that the reset1 link fits between the gate pads of both.
+    column_b = column_a + 2.0
+    first = Strip(sheet, "nmos", ym + sheet.length("nmos", size["xmn1"]) / 2, column_b, turned=True, step=-1)
+    mn1, mnf, mni = (first.add(size[name]) for name in ("xmn1", "xmnf", "xmni"))
+    sheet.box("psd", ring - 0.3, mp1.activ.bottom - 0.225, mp1.activ.left, mp1.activ.top + 0.225)
 
-    # reset2 and hold under the row
-    junction = db.DPoint((row["xms1"].activ.right + row["xmh"].activ.left) / 2, row["xms1"].right.y)
-    reset2 = row["xms2"].left
-    for point in (junction, reset2):
+    # boost pmos, its well 1.8 um from the dac well
+    well_west = max(column_b + 0.46, bump + 1.8)
+    mpb = sheet.hang("pmos", size["xmpb"], well_west + 0.46, ym)
+    well_bottom, well_top = mpb.activ.bottom - 0.31, mpb.activ.top + 0.31
+
+    # mem line and crossing
+    sheet.box("poly", mp1.poly.left, ym - 0.065, mn1.poly.right, ym + 0.065)
+    sheet.box("poly", pick.x - 0.15, ym - 0.15, pick.x + 0.15, ym + 0.15)
+    sheet.contact(pick.x, ym)
+    sheet.box("metal1", pick.x - 0.13, ym - 0.155, pick.x + 0.13, ym + 0.155)
+    sheet.via(pick.x, ym, pads=())
+    sheet.wire("metal2", 0.2, (dac["mem"].x - 0.05, ym), (pick.x + 0.05, ym))
+    sheet.box("metal1", pick.x, ym - 0.08, column_a, ym + 0.08)
+    sheet.box("metal1", column_a - 0.15, mn3.ends[-1].y, column_a + 0.15, mk.ends[0].y)
+
+    # foot well row over the nmos row
+    p_line = well_bottom + 0.31 + max(0.3, size["xmp2"][0]) / 2
+    n_line = well_bottom - 0.46
+    bar_y = well_bottom + 0.04
+    row = Strip(sheet, "nmos", mpb.left.x - 0.15, n_line)
+    mnb = row.add(size["xmnb"])
+    n = {name: row.add(size[name], space=0.3 if name == "xmna" else None) for name in ("xmna", "xmn2", "xmnz", "xmnk")}
+    shifter_input = row.add(SHIFTER["xmn1"])
+    n["xmn4"] = row.add(size["xmn4"], space=0.21)
+    n["xmn6"] = row.add(size["xmn6"], space=0.3)
+    p = {"xmpa": Strip(sheet, "pmos", n["xmna"].gate_x - 0.34 - size["xmpa"][1] / 2, p_line).add(size["xmpa"])}
+    p["xmp2"] = Strip(sheet, "pmos", p["xmpa"].activ.right + 0.21, p_line).add(size["xmp2"])
+    p["xmp4"] = Strip(sheet, "pmos", n["xmn4"].gate_x - 0.34 - size["xmp4"][1] / 2, p_line).add(size["xmp4"])
+    p["xmp6"] = Strip(sheet, "pmos", n["xmn6"].gate_x - 0.34 - size["xmp6"][1] / 2, p_line).add(size["xmp6"])
+    well_east = max(p["xmp6"].activ.right, n["xmn6"].activ.right) + 0.31
+    sheet.box("nwell", well_west, well_bottom, well_east, well_top)
+
+    # foot well tie
+    tie = db.DPoint(well_east - 0.74, well_top + 0.6)
+    sheet.tie("ntap1", tie.x - 0.5, tie.y - 0.5)
+    sheet.box("nwell", tie.x - 0.74, well_bottom, well_east, tie.y + 0.74)
+
+    def bar(devices, pad_x):
+        """Joins the gates of devices on the well edge and contacts the bar at pad_x."""
+        for device in devices:
+            end = device.poly.bottom if device.poly.bottom > bar_y else device.poly.top
+            half = min(device.l, 0.3) / 2 if abs(end - bar_y) > 0.245 else device.l / 2
+            sheet.box("poly", device.gate_x - half, bar_y, device.gate_x + half, end)
+        left = min(device.gate_x - min(device.l, 0.3) / 2 for device in devices)
+        right = max(device.gate_x + min(device.l, 0.3) / 2 for device in devices)
+        sheet.box("poly", min(left, pad_x - 0.15), bar_y - 0.065, max(right, pad_x + 0.15), bar_y + 0.065)
+        sheet.box("poly", pad_x - 0.15, bar_y - 0.15, pad_x + 0.15, bar_y + 0.15)
+        sheet.contact(pad_x, bar_y)
+        return db.DPoint(pad_x, bar_y)
+
+    outb_pad = bar([p["xmpa"], n["xmna"], p["xmp2"], n["xmn2"]], n["xmna"].gate_x)
+    out_pad = bar([n["xmnk"], shifter_input, n["xmn4"], p["xmp4"]], n["xmnk"].gate_x)
+    outn_pad = bar([p["xmp6"], n["xmn6"]], n["xmn6"].gate_x)
+
+    # gate pads beside the columns
+    outb_y = mn1.ends[0].y
+    hold_pad = mk.gate("right", 0.33)
+    out_gate = mn3.gate("right", 0.33, shift=outb_y - 0.52 - mn3.gate_y)
+    o1_pad = mnf.gate("left", 0.3)
+    levelb_pads = [chain["xmd"].gate("left", 0.32), mni.gate("left", 0.3)]
+    level_pads = [chain[name].gate("left", reach) for name, reach in (("xms1", 0.32), ("xms2", 0.32), ("xms3", 0.47))]
+    level_pad = mnb.gate("down", 0.32)
+    foot_pad = n["xmnz"].gate("down", 0.32)
+
+    # reset1 link between the columns
+    link_x = column_a + 1.015
+    top = db.DPoint(link_x, mk.ends[-1].y)
+    bottom = db.DPoint(link_x, mn3.ends[0].y)
+    for point in (top, bottom):
+        sheet.wire("metal1", 0.16, (column_a, point.y), point)
+        sheet.via(point.x, point.y, pads=("metal1",))
+    sheet.wire("metal2", 0.2, (link_x, top.y + 0.05), (link_x, bottom.y - 0.05))
+
+    # boost gate
+    boost_pad = mpb.gate("right", 0.37)
+    sheet.via(link_x, ym, "metal2", "metal3")
+    sheet.via(boost_pad.x, boost_pad.y, "metal1", "metal3")
+    sheet.wire("metal3", 0.2, (link_x, ym), boost_pad)
+
+    # latch link
+    latch_x = column_b + 0.47
+    for point in (mn1.ends[-1], mnf.ends[0]):
+        sheet.wire("metal1", 0.16, point, (latch_x, point.y))
+        sheet.via(latch_x, point.y)
+    sheet.wire("metal2", 0.2, (latch_x, mn1.ends[-1].y), (latch_x, mnf.ends[0].y))
+
+    # reset stack, level and levelb gates
+    sheet.box("metal1", column_a - 0.15, chain["xmd"].ends[0].y, column_a + 0.15, chain["xmd"].ends[-1].y)
+    for device in (chain["xms1"], chain["xms2"]):
+        sheet.patch(device.ends[0])
+    ground = chain["xms3"].ends[0]
+    step = level_pads[-1].y + 0.3
+    sheet.box("metal1", level_pads[0].x - 0.155, step - 0.13, level_pads[0].x + 0.155, level_pads[0].y + 0.13)
+    sheet.wire("metal1", 0.26, (level_pads[0].x, step), (level_pads[-1].x, step), level_pads[-1])
+    first = db.DPoint(ring + 0.45, levelb_pads[0].y)
+    sheet.wire("metal1", 0.26, levelb_pads[0], first)
+    sheet.via(first.x, first.y, "metal1", "metal3")
+    side = levelb_pads[1]
+    levelb_y = ground.y - 0.55
+    drop = db.DPoint(side.x - 0.73, ground.y + 0.5)
+    sheet.wire("metal1", 0.16, side, (side.x, drop.y), drop)
+    sheet.via(drop.x, drop.y, "metal1", "metal3")
+    sheet.wire("metal3", 0.2, first, (first.x, levelb_y), (side.x, levelb_y))
+    sheet.wire("metal3", 0.2, drop, (drop.x, levelb_y))
+    level_west = db.DPoint(level_pads[0].x, level_pads[0].y - 0.38)
+    sheet.via(level_west.x, level_west.y)
+
+    # level shifter xmn7
+    drain7 = mn7.ends[0]
+    bend = level_pads[-1].x
+    sheet.wire("metal1", 0.16, drain7, (bend, drain7.y), (bend, level_pads[-1].y), level_pads[-1])
+    pad7 = mn7.gate("right", 0.33)
+    sheet.wire("metal1", 0.16, pad7, (pad7.x, ground.y), (mn7.activ.right, ground.y))
+
+    # outb
+    drain = mp1.ends[0]
+    sheet.wire("metal1", 0.16, drain, (drain.x, outb_y), mn1.ends[0])
+    outb_line = min(outb_y, mpb.activ.bottom - 0.3)
+    sheet.wire("metal1", 0.16, mn1.ends[0], (mn1.ends[0].x, outb_line), (outb_pad.x, outb_line), outb_pad)
+    sheet.wire("metal1", 0.16, mnb.right, (mnb.right.x, outb_line))
+
+    # boost
+    boost = mpb.ends[0]
+    for point in (boost, mnb.left):
+        sheet.via(point.x, point.y, pads=("metal1",))
+    sheet.wire("metal2", 0.2, (boost.x, boost.y + 0.05), (boost.x, mnb.left.y - 0.05))
+
+    # o1
+    o1_top, o1_bottom = p["xmpa"].left, n["xmna"].left
+    for point in (o1_top, o1_bottom):
         sheet.via(point.x, point.y)
-    sheet.wire("metal2", 0.2, junction, (junction.x, y0 - 1.2), (reset2.x, y0 - 1.2), reset2)
-    hold_west, hold_east = row["xmk"].left, row["xmh"].right
-    for point in (hold_west, hold_east):
-        sheet.via(point.x, point.y, "metal1", "metal3", pads=("metal1", "metal3"))
-        # narrow metal2 landing, clear of outb above it
-        sheet.box("metal2", point.x - 0.105, point.y - 0.55, point.x + 0.105, point.y + 0.145)
-    sheet.wire("metal3", 0.2, hold_west, (hold_west.x, y0 - 0.75), (hold_east.x, y0 - 0.75), hold_east)
+    sheet.wire("metal2", 0.2, o1_top, (o1_top.x, o1_bottom.y), o1_bottom)
+    sheet.via(o1_pad.x, o1_pad.y, "metal1", "metal3")
+    sheet.via(o1_bottom.x, o1_pad.y, "metal2", "metal3")
+    sheet.wire("metal3", 0.2, o1_pad, (o1_bottom.x, o1_pad.y))
+    sheet.wire("metal2", 0.2, o1_bottom, (o1_bottom.x, o1_pad.y))
 
-    # columns: foot well row, gate pads, nMOS row
-    y2 = y3 + 1.7
-    pads_y, vddn_y, foot_y, vss_y, top_y = y3 + 1.15, y3 - 0.35, y3 + 2.35, y3 + 3.45, y3 + 4.0
-    columns = []
-    for index, devices in enumerate(CORE_COLUMNS):
-        gate_x = mem_x + 0.6 + COLUMN_PITCH * (index + 1)
-        placed = {}
-        for name, (w, l) in devices.items():
-            kind = "nmos" if name.startswith("xmn") else "pmos"
-            offset = (0.37 if w < 0.3 else 0.34) + l / 2
-            placed[name] = sheet.device(kind, w, l, gate_x - offset, y2 if kind == "nmos" else y3)
-        ordered = sorted(placed.values(), key=lambda device: device.activ.bottom)
-        narrow = min(device.l for device in ordered) / 2
-        sheet.box("poly", gate_x - narrow, ordered[0].poly.top - 0.05, gate_x + narrow, ordered[-1].poly.bottom + 0.05)
-        sheet.box("poly", gate_x - 0.15, pads_y - 0.15, gate_x + 0.15, pads_y + 0.15)
-        sheet.contact(gate_x, pads_y)
-        columns.append((gate_x, placed))
-    (gate_b, b), (gate_c, c) = columns
-    mn2, mp2, mn4, mp4 = b["xmn2"], b["xmp2"], c["xmn4"], c["xmp4"]
+    # out
+    out_node = n["xmn2"].right
+    sheet.wire("metal1", 0.16, p["xmp2"].right, (p["xmp2"].right.x, bar_y))
+    sheet.wire("metal1", 0.26, (p["xmp2"].right.x, bar_y), out_pad)
+    sheet.box("metal1", out_node.x - 0.155, out_gate.y - 0.155, out_node.x + 0.155, bar_y)
+    sheet.via(out_gate.x, out_gate.y, "metal1", "metal4")
+    riser = p["xmp2"].right.x
+    sheet.via(riser, bar_y, "metal1", "metal4")
+    sheet.box("metal1", riser - 0.155, bar_y - 0.155, out_node.x + 0.155, bar_y + 0.155)
+    sheet.wire("metal4", 0.2, out_gate, (riser, out_gate.y), (riser, bar_y))
 
-    # code 0 clamp over inverter 2, its gate pad on the foot rail
-    mnz = sheet.device("nmos", *CLAMP, mn2.activ.left, foot_y + 0.42)
-    mnz.gate("down")
-    sheet.via(mnz.right.x, mnz.right.y)
-    sheet.via(mn2.right.x, mn2.right.y)
-    sheet.wire("metal2", 0.2, mnz.right, mn2.right)
-    sheet.wire("metal1", 0.16, mnz.left, (mnz.left.x, vss_y))
+    # outn and hold
+    sheet.wire("metal1", 0.16, p["xmp4"].right, (n["xmn4"].right.x, p["xmp4"].right.y), n["xmn4"].right)
+    sheet.wire("metal1", 0.26, (n["xmn4"].right.x, bar_y), outn_pad)
+    hold = p["xmp6"].left
+    sheet.via(hold_pad.x, hold_pad.y, "metal1", "metal3")
+    sheet.via(hold.x, hold.y)
+    sheet.via(n["xmn6"].left.x, n["xmn6"].left.y)
+    sheet.wire("metal2", 0.31, hold, (hold.x, n["xmn6"].left.y), n["xmn6"].left)
+    sheet.via(hold.x, hold_pad.y, "metal2", "metal3")
+    sheet.wire("metal2", 0.2, hold, (hold.x, hold_pad.y))
+    sheet.wire("metal3", 0.2, hold_pad, (hold.x, hold_pad.y))
 
-    # outb over the line, then down to the reset row on metal2
-    outb_y = y3 + 0.75
-    outb_x = mpb.activ.right + 0.55
-    sheet.wire("metal1", 0.16, mp1.ends[1], (mp1.ends[1].x, outb_y), (outb_x, outb_y))
-    sheet.wire("metal1", 0.31, (outb_x, outb_y), (outb_x, pads_y))
-    sheet.wire("metal1", 0.26, (outb_x, pads_y), (gate_b, pads_y))
-    sheet.via(outb_x, outb_y)
-    sheet.via(outb_gate.x, outb_gate.y)
-    sheet.via(row["xmnb"].left.x, row["xmnb"].left.y)
-    sheet.wire("metal2", 0.2, (outb_x, outb_y), (outb_x, outb_gate.y), (row["xmnb"].left.x, outb_gate.y), row["xmnb"].left)
+    # vddn
+    rail_y = well_top - 0.25
+    sheet.box("metal1", mpb.right.x - 0.08, rail_y - 0.15, p["xmp6"].right.x + 0.08, rail_y + 0.15)
+    for point in (mpb.right, p["xmpa"].right, p["xmp2"].left, p["xmp4"].left, p["xmp6"].right):
+        sheet.wire("metal1", 0.16, point, (point.x, rail_y))
+    head = top.y + 0.5
+    rise = mpb.activ.right + 0.25
+    sheet.wire("metal1", 0.3, (rise, rail_y), (rise, head), (ring - 0.2, head))
+    sheet.wire("metal1", 0.16, mp1.ends[-1], (ring - 0.1, mp1.ends[-1].y))
 
-    # out and outn
-    for lower, upper in ((mn2, mp2), (mn4, mp4)):
-        sheet.wire("metal1", 0.16, lower.right, (lower.right.x, upper.right.y), upper.right)
-    sheet.wire("metal1", 0.26, (mn2.right.x, pads_y), (gate_c, pads_y))
-    out_top = db.DPoint(mn2.right.x, pads_y)
-    outn = db.DPoint(mn4.right.x, pads_y)
-    sheet.via(outn.x, outn.y, "metal1", "metal4")
-
-    # boost, down across the line and along under it
-    boost, target = mpb.ends[1], row["xmnb"].right
-    boost_y = y3 - 0.85
-    sheet.via(boost.x, boost.y, "metal1", "metal3")
-    sheet.via(target.x, target.y, "metal1", "metal3")
-    sheet.wire("metal3", 0.2, boost, (boost.x, boost_y), (target.x, boost_y), target)
-
-    # vddn: xmp1 to the dac ring, the foot well rail down from the top on metal3
-    low = mp1.ends[0]
-    sheet.wire("metal1", 0.26, low, (low.x, y3 - 0.6), (well - 0.45, y3 - 0.6))
-    sheet.box("metal1", mpb.ends[0].x - 0.15, vddn_y - 0.15, mp4.left.x + 0.2, vddn_y + 0.15)
-    for device in (mp2, mp4):
-        sheet.wire("metal1", 0.16, device.left, (device.left.x, vddn_y))
-    drop_x = mn2.right.x + 0.55
-    for y in (vddn_y, top_y):
-        sheet.via(drop_x, y, "metal1", "metal3")
-    sheet.wire("metal3", 0.2, (drop_x, vddn_y), (drop_x, top_y))
-
-    # foot
-    tie_x = mp4.activ.right + 0.8
-    sheet.tie("ntap1", tie_x, y3)
-    east = tie_x + 2.2
-    foot_x = mn1.left.x - 0.4
-    sheet.wire("metal1", 0.16, mn1.ends[0], (foot_x, mn1.ends[0].y))
-    sheet.via(foot_x, mn1.ends[0].y)
-    sheet.via(foot_x, foot_y)
-    sheet.wire("metal2", 0.2, (foot_x, mn1.ends[0].y), (foot_x, foot_y))
-    sheet.box("metal1", foot_x - 0.155, foot_y - 0.15, east, foot_y + 0.15)
-    sheet.wire("metal1", 0.3, (tie_x + 0.5, y3 + 0.5), (tie_x + 0.5, foot_y))
-    sheet.wire("metal1", 0.16, mn4.left, (mn4.left.x, foot_y))
-    sheet.box("nwell", mpb.activ.left - 0.31, y3 - 0.31, tie_x + 1.24, y3 + 0.91)
-
-    # vss
-    sheet.via(mn2.left.x, mn2.left.y)
-    sheet.via(mn2.left.x, vss_y)
-    sheet.wire("metal2", 0.2, mn2.left, (mn2.left.x, vss_y))
-    sheet.box("metal1", mn2.left.x - 0.155, vss_y - 0.15, east, vss_y + 0.15)
-    row_vss = row["xms3"].right
-    sheet.via(row_vss.x, row_vss.y, "metal1", "metal3")
-
-    # Cf over the start of the line
-    width, length = CF
-    cf_x, cf_y = mem.x - width / 2, y3 + 1.4
-    cap = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
-    sheet.cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(cf_x, cf_y)))
-    sheet.box("topmetal1", mem.x - 0.82, y3 - 0.63, mem.x + 0.82, cf_y + length + 0.055)
-    sheet.box("topvia1", mem.x - 0.21, y3 - 0.21, mem.x + 0.21, y3 + 0.21)
-    sheet.box("metal5", mem.x - 0.31, y3 - 0.31, mem.x + 0.31, y3 + 0.31)
-    sheet.via(mem.x, y3, "metal1", "metal5", pads=("metal1", "metal2", "metal3", "metal4"))
-
-    # out from the bottom plate
-    sheet.via(out_top.x, out_top.y, "metal1", "metal5")
-    sheet.via(out_gate.x, out_gate.y, "metal1", "metal5")
-    link_y = cf_y - 0.4
-    sheet.box("metal5", cf_x + width + 0.6, link_y - 0.2, out_top.x, link_y + 0.2)
-    sheet.wire("metal5", 0.31, (out_top.x, link_y), (out_top.x, out_gate.y), out_gate)
-
-    return {
-        "mem": mem,
-        "out": out_gate,
-        "outb": db.DPoint(outb_x, outb_y),
-        "outn": outn,
-        "level": level_end,
-        "foot": db.DPoint(east - 0.3, foot_y),
-        "vss": db.DPoint(east - 0.9, vss_y),
-        "row_vss": row_vss,
-        "bottom": y0 - 1.4,
-        "vddn": db.DPoint(drop_x, top_y),
-        "east": east,
-    }
-
-
-# level shifter rows, west to east; xmn4a stands over xmn4b
-LS_PMOS = {"xmp6": (1.5, 0.13), "xmp2": (0.15, 0.25), "xmp1": (0.3, 0.25), "xmp3": (0.15, 0.25), "xmp4": (0.15, 0.13), "xmp5": (0.15, 0.5)}
-LS_NMOS = {"xmn1": (0.3, 1.0), "xmn2": (0.3, 1.0), "xmn4": (0.15, 0.13), "xmn5": (0.3, 0.13)}
-LS_GAP = 0.45
-
-
-def draw_ls(sheet, x0, y0):
-    """Places the pMOS row at y0 and the nMOS row above it. Returns the points where the nets meet the block."""
-    p, x = {}, x0
-    for name, (w, l) in LS_PMOS.items():
-        p[name] = sheet.device("pmos", w, l, x, y0)
-        x = p[name].activ.right + LS_GAP
-    east = p["xmp5"].activ.right
-    contact_y = y0 + 0.15
-    vddl_y = max(device.activ.top for device in p.values()) + 0.45
-    sheet.box("metal1", x0, vddl_y - 0.15, east + 0.3, vddl_y + 0.15)
-
-    def jumper(first, second):
-        sheet.box("metal1", first.right.x - 0.08, contact_y - 0.155, second.left.x + 0.08, contact_y + 0.155)
-        return db.DPoint((first.activ.right + second.activ.left) / 2, contact_y)
-
-    mirror = jumper(p["xmp6"], p["xmp2"])
-    supply = jumper(p["xmp2"], p["xmp1"])
-    diode = jumper(p["xmp1"], p["xmp3"])
-    spare = jumper(p["xmp4"], p["xmp5"])
-    level = db.DPoint(p["xmp3"].right.x, contact_y)
-    levelb = db.DPoint(p["xmp4"].left.x, contact_y)
-    spike = db.DPoint(p["xmp5"].right.x, contact_y)
-
-    # vddl
-    mp6 = p["xmp6"]
-    sheet.wire("metal1", 0.16, (mp6.left.x, mp6.activ.bottom + 0.1), (mp6.left.x, vddl_y))
-    pad = mp6.gate("down")
-    sheet.box("metal1", mp6.left.x - 0.08, pad.y - 0.13, pad.x, pad.y + 0.13)
-    sheet.wire("metal1", 0.16, (mp6.left.x, pad.y), (mp6.left.x, mp6.activ.bottom + 0.1))
-    sheet.wire("metal1", 0.16, supply, (supply.x, vddl_y))
-    sheet.via(spare.x, spare.y)
-    sheet.via(spare.x, vddl_y, pads=("metal2",))
-    sheet.wire("metal2", 0.2, spare, (spare.x, vddl_y))
-
-    # diode
-    first, second = p["xmp2"].gate("down"), p["xmp1"].gate("down")
-    sheet.wire("metal1", 0.26, first, second, (diode.x, second.y))
-    sheet.wire("metal1", 0.16, (diode.x, second.y), diode)
-
-    # mirror gate of xmp3
-    gate = p["xmp3"].gate("down", reach=0.45)
-    sheet.via(gate.x, gate.y)
-    sheet.via(mirror.x, mirror.y)
-    sheet.wire("metal2", 0.2, gate, (mirror.x, gate.y), mirror)
-
-    # level and levelb gates
-    gate = p["xmp4"].gate("up")
-    sheet.wire("metal1", 0.16, level, (level.x, gate.y))
-    sheet.wire("metal1", 0.26, (level.x, gate.y), gate)
-    gate = p["xmp5"].gate("up", reach=0.85)
-    sheet.via(levelb.x, gate.y, pads=("metal1",))
-    sheet.wire("metal1", 0.26, gate, (levelb.x, gate.y))
-    for point in (level, levelb, spike):
-        sheet.via(point.x, point.y)
-
-    # pSD covers the whole row, because the gaps between the devices would be too narrow
-    sheet.box("psd", x0 - 0.18, y0 - 0.3, east + 0.18, mp6.activ.top + 0.3)
-    tie_x = east + 0.5
-    sheet.tie("ntap1", tie_x, y0)
-    sheet.wire("metal1", 0.3, (tie_x + 0.5, y0 + 0.5), (tie_x + 0.5, vddl_y), (east, vddl_y))
-    sheet.box("nwell", x0 - 0.31, y0 - 0.31, tie_x + 1.24, mp6.activ.top + 0.31)
-
-    # nMOS row, shifted east so that every drain jogs west on its way down
-    vss_y = vddl_y + 2.5
-    base = vss_y + 0.5
-    x = x0 + 1.8
-    n = {}
-    for name, (w, l) in LS_NMOS.items():
-        n[name] = sheet.device("nmos", w, l, x, base)
-        x = n[name].activ.right + LS_GAP
-    mn1, mn2, mn4b, mn5 = n.values()
-    mn4a = sheet.device("nmos", *LS_NMOS["xmn4"], mn4b.activ.left, base + 0.51)
-    sheet.box("poly", mn4b.poly.left, mn4b.poly.top - 0.05, mn4b.poly.right, mn4a.poly.bottom + 0.05)
-    sheet.wire("metal1", 0.16, mn4b.left, mn4a.left)
-    gates = {name: device.gate("up") for name, device in (("out", mn1), ("outn", mn2), ("levelb", mn5))}
-    gates["level"] = mn4a.gate("up")
-    sheet.box("metal1", x0 - 0.5, vss_y - 0.15, mn5.activ.right + 0.4, vss_y + 0.15)
-    sheet.tie("ptap1", x0 - 0.9, vss_y - 0.39, 0.78, 0.78)
-    for point in (mn2.left, mn4b.right, mn5.left):
+    # vss rail, foot to the clamp gate
+    vss_y = n_line - 0.95
+    sheet.box("metal1", n["xmna"].right.x - 0.08, vss_y - 0.15, n["xmn6"].right.x + 0.08, vss_y + 0.15)
+    for point in (n["xmna"].right, n["xmnz"].right, n["xmn6"].right):
         sheet.wire("metal1", 0.16, point, (point.x, vss_y))
-    sheet.wire("metal1", 0.16, mn2.right, (mn2.right.x, gates["level"].y), gates["level"])
-    sheet.wire("metal1", 0.16, mn4a.right, (gates["levelb"].x, mn4a.right.y), gates["levelb"])
-    foot = db.DPoint(mn1.left.x, base - 0.5)
-    sheet.via(mn1.left.x, mn1.left.y, "metal1", "metal3")
-    sheet.wire("metal3", 0.2, mn1.left, foot)
-    level_tap = db.DPoint(mn2.right.x, base + 0.9)
-    sheet.via(level_tap.x, level_tap.y)
-
-    # drains down, the westmost jogging highest so that no two cross
-    tops = [mn1.right, mn2.right, mn4a.right, mn5.right]
-    for index, (top, bottom) in enumerate(zip(tops, [mirror, level, levelb, spike])):
-        y = vss_y - 0.45 * (index + 1)
-        sheet.via(top.x, top.y)
-        sheet.wire("metal2", 0.2, top, (top.x, y), (bottom.x, y), bottom)
-    spike_y = vss_y - 1.8
-    sheet.via(spike.x, spike_y, "metal2", "metal3")
+    foot_node = n["xmnk"].right
+    sheet.via(foot_node.x, foot_node.y)
+    sheet.via(n["xmn4"].left.x, n["xmn4"].left.y, pads=("metal1",))
+    lift = sheet.lift(foot_pad)
+    sheet.wire("metal2", 0.31, foot_node, (foot_node.x, lift.y), lift)
 
     return {
-        "out": gates["out"],
-        "outn": gates["outn"],
-        "level": level_tap,
-        "top": gates["level"].y + 0.2,
-        "foot": foot,
-        "spike": db.DPoint(spike.x, spike_y),
-        "east": tie_x + 1.24,
-        "west": x0,
-        "row": y0,
-        "source": db.DPoint(mp6.left.x, contact_y),
-        "substrate": x0 - 0.9,
-        "bottom": min(pad.y, y0 - 0.6),
-        "vddl": db.DPoint(x0 + 0.2, vddl_y),
-        "vss": db.DPoint(mn5.activ.right + 0.4, vss_y),
+        "shifter_west": max(dac["well"] + 1.8, column_a + 0.61), "level": level_pad, "level_west": level_west,
+        "levelb_west": db.DPoint(side.x, levelb_y), "ground": ground, "outn": n["xmn4"].right, "foot_tie": tie,
+        "foot_node": foot_node, "foot_b": mni.ends[0], "vss_y": vss_y, "pick": pick, "rail_east": n["xmn6"].right.x,
+        "outb": db.DPoint(column_b, outb_y), "out": out_gate, "mirror": shifter_input.right, "foot_n4": n["xmn4"].left,
     }
 
 
-# series pMOS of the code 0 cut-off, west of xmp6 in the level shifter row and its vddl well
-CUTOFF = (0.15, 0.13)
+# level shifter sizes, width and length in um as in the schematic
+SHIFTER = {
+    "xmn1": (0.3, 1.0), "xmn2": (0.3, 1.0), "xmn7": (0.6, 1.0),
+    "xmp1": (0.3, 0.25), "xmp2": (0.15, 0.25), "xmp3": (0.15, 0.25), "xmp6": (1.5, 0.13),
+    "xmp4": (0.15, 0.13), "xmn4a": (0.15, 0.13), "xmn4b": (0.15, 0.13),
+    "xmp5": (0.15, 0.5), "xmn5": (0.3, 0.13),
+}
 
 
-def draw_cutoff(sheet, ls, lines, foot_y):
-    """Places xmq0 to xmq3 westward from xmp6 and gates them from the w lines that end at lines."""
-    w, l = CUTOFF
-    y0, contact_y = ls["row"], ls["source"].y
-    unit = sheet.extent(sheet.pcell("pmos", w=f"{w}u", l=f"{l}u", ng="1"), "activ").width()
-    # xmq0 stands back from xmp6, so that the w0 line ends clear of the substrate tie
-    right = ls["substrate"] - 0.5 + unit / 2
-    chain = []
-    for bit in range(4):
-        chain.append(sheet.device("pmos", w, l, right - unit, y0))
-        right -= unit + LS_GAP
-    links = [(chain[0].right, ls["source"])] + [(chain[bit + 1].right, chain[bit].left) for bit in range(3)]
-    for west, east in links:
-        sheet.box("metal1", west.x - 0.08, contact_y - 0.155, east.x + 0.08, contact_y + 0.155)
+def draw_ls(sheet, core):
+    """Draws the level shifter under the core's vss rail. Returns the points where nets leave the block."""
+    size = SHIFTER
+    vss_y = core["vss_y"]
+    n_line = vss_y - 0.63
+    bar_y = n_line - 0.15 - 0.385
+    well_top = n_line - 0.61
+    p_line = well_top - 0.31 - 0.15
+    vddl_y = p_line - 0.15 - 0.53 - 0.13 - 0.19 - 0.15
+    q_line = vddl_y - 0.15 - 0.18 - 0.3
+    span = sum(sheet.length("pmos", size[name]) - 0.3 for name in ("xmp2", "xmp1", "xmp3")) + 0.3
+    x0 = core["shifter_west"] + 0.31 + span - 0.3
 
-    for device, line in zip(chain, lines):
-        pad = device.gate("up", reach=0.45)
-        sheet.wire("metal1", 0.26, line, (pad.x, line.y))
-        sheet.via(pad.x, line.y)
-        sheet.via(pad.x, pad.y)
-        sheet.wire("metal2", 0.31, (pad.x, line.y), pad)
+    # nmos row
+    row = Strip(sheet, "nmos", x0, n_line)
+    mn2, mn4b, mn4a = (row.add(size[name]) for name in ("xmn2", "xmn4b", "xmn4a"))
+    mn5 = row.add(size["xmn5"], space=0.5)
 
-    foot = chain[-1].left
-    sheet.via(foot.x, foot.y)
-    sheet.via(foot.x, foot_y)
-    sheet.wire("metal2", 0.2, foot, (foot.x, foot_y))
-    west = chain[-1].activ.left
-    sheet.box("psd", west - 0.18, y0 - 0.3, ls["west"], y0 + 0.6)
-    sheet.box("nwell", west - 0.31, y0 - 0.31, ls["west"], y0 + 0.61)
+    # pmos row, the wilson mirror ending on the level contact
+    wilson = Strip(sheet, "pmos", mn2.left.x + 0.15 - span, p_line, anchor="high")
+    mp2, mp1, mp3 = (wilson.add(size[name]) for name in ("xmp2", "xmp1", "xmp3"))
+    mp4 = Strip(sheet, "pmos", mn4a.right.x + 0.15 - sheet.length("pmos", size["xmp4"]), p_line, anchor="high").add(size["xmp4"])
+    mp5 = Strip(sheet, "pmos", mn5.left.x - 0.15, p_line, anchor="high").add(size["xmp5"])
+
+    # code 0 cut-off and xmp6 under the vddl rail
+    cut = Strip(sheet, "pmos", mp2.activ.left, q_line, anchor="high")
+    chain = [cut.add(CORE[f"xmq{bit}"]) for bit in range(4)]
+    mql = Strip(sheet, "pmos", cut.end + 0.21, q_line, anchor="high").add(CORE["xmql"])
+    mp6 = Strip(sheet, "pmos", mql.activ.right + 0.21, q_line, anchor="high").add(size["xmp6"])
+    east = max(mp6.activ.right, mn5.activ.right, mp5.activ.right)
+    tie = db.DPoint(east + 1.05, q_line - 0.35)
+    sheet.tie("ntap1", tie.x - 0.5, tie.y - 0.5)
+    well = (mp2.activ.left - 0.31, min(mp6.activ.bottom, tie.y - 0.74) - 0.31, tie.x + 0.74, well_top)
+    sheet.box("nwell", *well)
+
+    def bar(devices, pad_x, y=bar_y):
+        """Joins the gates of devices across the gap between the rows and contacts the bar at pad_x."""
+        for device in devices:
+            half = min(device.l, 0.3) / 2
+            end = device.poly.bottom if device.poly.bottom > y else device.poly.top
+            sheet.box("poly", device.gate_x - half, y, device.gate_x + half, end)
+        left = min([device.gate_x - min(device.l, 0.3) / 2 for device in devices] + [pad_x - 0.15])
+        right = max([device.gate_x + min(device.l, 0.3) / 2 for device in devices] + [pad_x + 0.15])
+        sheet.box("poly", left, y - 0.065, right, y + 0.065)
+        sheet.box("poly", pad_x - 0.15, y - 0.15, pad_x + 0.15, y + 0.15)
+        sheet.contact(pad_x, y)
+        return db.DPoint(pad_x, y)
+
+    # level
+    level = mn2.left
+    sheet.wire("metal1", 0.16, level, mp3.right)
+    level_pad = bar([mn4b, mn4a, mp4], mn4b.gate_x)
+    level_pad = sheet.lift(level_pad)
+
+    # levelb
+    levelb = mn4a.right
+    sheet.wire("metal1", 0.16, levelb, mp4.right)
+    pad = bar([mn5, mp5], levelb.x + 0.38)
+    sheet.box("metal1", levelb.x - 0.08, bar_y - 0.13, pad.x, bar_y + 0.13)
+    sheet.wire("metal1", 0.16, mn5.left, mp5.left)
+
+    # outn, diode and mirror gates
+    outn_pad = mn2.gate("up", vss_y - 0.19 - mn2.activ.top)
+    drop = p_line + 0.15 - 0.3
+    diode_pad, mirror_pad = (device.gate("down", drop - device.activ.bottom + 0.53 if device.activ.bottom > drop else 0.53, shift)
+                             for device, shift in ((mp1, 0.1), (mp3, 0.0)))
+    neck = min(mp2.l, 0.3) / 2
+    sheet.box("poly", mp2.gate_x - neck, diode_pad.y - 0.065, mp2.gate_x + neck, mp2.poly.bottom)
+    sheet.box("poly", mp2.gate_x - neck, diode_pad.y - 0.065, diode_pad.x, diode_pad.y + 0.065)
+    diode = mp1.right
+    lift = sheet.lift(diode_pad)
+    sheet.via(diode.x, diode.y)
+    sheet.wire("metal2", 0.2, diode, (lift.x, diode.y), (lift.x, lift.y - 0.05))
+    mirror_pad = sheet.lift(mirror_pad)
+    sheet.box("psd", mp2.activ.left - 0.18, p_line - 0.45, mp5.activ.right + 0.18, p_line + 0.45)
+
+    # vss and vddl
+    sheet.box("metal1", mn2.right.x - 0.08, vss_y - 0.15, mn5.right.x + 0.08, vss_y + 0.15)
+    for point in (mn2.right, mn5.right):
+        sheet.wire("metal1", 0.16, point, (point.x, vss_y))
+    sheet.box("metal1", chain[0].left.x - 0.08, vddl_y - 0.15, tie.x, vddl_y + 0.15)
+    for point in (mp2.right, mp4.left, mp5.right, chain[0].left):
+        sheet.wire("metal1", 0.16, point, (point.x, vddl_y))
+    sheet.wire("metal1", 0.3, (tie.x, vddl_y), tie)
+    sheet.wire("metal1", 0.16, mp6.right, (mp6.right.x, vddl_y))
+    for device in (mql, mp6):
+        device.gate("up", vddl_y - device.activ.top)
+    sheet.patch(chain[0].right, turned=False)
+    for device in chain[1:]:
+        sheet.patch(device.right, turned=False)
+    sheet.patch(mn4b.right, turned=False)
+    sheet.box("metal1", chain[-1].right.x, q_line - 0.08, mql.left.x, q_line + 0.08)
+
+    # mirror line under the block
+    mirror_y = mp6.activ.bottom - 0.35
+    low = db.DPoint(mp6.left.x, mp6.activ.bottom + 0.15)
+    for point in (low, mp2.left):
+        sheet.via(point.x, point.y)
+    sheet.wire("metal2", 0.2, mp2.left, (mp2.left.x, mirror_y), (low.x, mirror_y))
+    sheet.wire("metal2", 0.31, (low.x, mirror_y), low)
+    sheet.wire("metal2", 0.2, mirror_pad, (mirror_pad.x, mirror_y))
+
+    weights = [device.gate("down", 0.32) for device in chain]
+    return {
+        "level": level, "level_pad": level_pad, "levelb": levelb, "outn": outn_pad, "mirror": db.DPoint(low.x, mirror_y),
+        "spike": mp5.left, "foot": mql.right, "weights": weights, "vddl": db.DPoint(tie.x, vddl_y), "east": well[2],
+        "levelb_y": p_line + 0.3,
+    }
+
+
+def draw_feedback(sheet, mem, out):
+    """Places Cf east of the mem landing, its top plate strapped on topmetal1 to mem and its bottom plate over out."""
+    width, length = CF
+    cap = sheet.pcell("cmim", w=f"{width}u", l=f"{length}u")
+    west = mem.x + 1.12
+    south = max(out.y + 0.1 - 0.6, mem.y - length / 2 - 0.14)
+    sheet.cell.insert(db.DCellInstArray(cap.cell_index(), db.DTrans(west, south)))
+    sheet.via(mem.x, mem.y, "metal2", "metal5", pads=("metal3", "metal4"))
+    sheet.box("metal5", mem.x - 0.31, mem.y - 0.31, mem.x + 0.31, mem.y + 0.31)
+    sheet.box("topvia1", mem.x - 0.21, mem.y - 0.21, mem.x + 0.21, mem.y + 0.21)
+    sheet.box("topmetal1", mem.x - 0.63, mem.y - 0.82, west + width + 0.055, mem.y + 0.82)
+    sheet.via(out.x, out.y, "metal4", "metal5")
 
 
 def build():
@@ -658,64 +747,99 @@ def build():
     layout.dbu = 0.001
     cell = layout.create_cell("capspyk")
     sheet = Sheet(layout, cell)
-
-    # the foot and vddl wells keep 1.8 um of substrate from the vddn wells
     dac = draw_dac(sheet, 0, 0)
-    well = dac["well"]
-    core = draw_core(sheet, dac["mem"], well)
-    ls = draw_ls(sheet, well + 2.15, core["bottom"] - 6.8)
-    rails = {"vss": ls["bottom"] - 0.5, "foot": ls["bottom"] - 1.0}
+    core = draw_core(sheet, dac)
+    ls = draw_ls(sheet, core)
+    rails = {"vss": dac["floor"] - 4.45, "foot": dac["floor"] - 5.1}
     bits = draw_bits(sheet, max(x for x, _ in dac["collectors"].values()) + 0.5, dac["floor"] - 0.31,
                      dac["collectors"], dac["ring_y"], rails)
-    draw_cutoff(sheet, ls, bits["lines"], rails["foot"])
 
-    sheet.wire("metal1", 0.3, core["vddn"], (dac["ring"], core["vddn"].y))
+    # w lines to the cut-off gates
+    # w0 leaves its row above the cut-off gates, so it steps down beside the bit rows.
+    jog = bits["foot"] + 0.5
+    for line, pad in zip(bits["lines"], ls["weights"]):
+        if line.y < pad.y - 0.3:
+            sheet.wire("metal1", 0.26, line, (pad.x, line.y), pad)
+        else:
+            sheet.wire("metal1", 0.26, line, (jog, line.y), (jog, pad.y), pad)
 
-    # out, outn and level
-    for name, metal in (("out", "metal2"), ("outn", "metal4")):
-        start, end = core[name], ls[name]
-        bend = end.y + 0.8
-        sheet.via(end.x, end.y, "metal1", metal)
-        sheet.wire(metal, 0.2, start, (start.x, bend), (end.x, bend), end)
-    start, end = ls["level"], core["level"]
-    sheet.via(end.x, end.y)
-    bend = start.y + 0.6
+    # vss
+    ground = core["ground"]
+    sheet.via(ground.x, ground.y, "metal1", "metal4")
+    rise = db.DPoint(core["rail_east"] + 0.35, core["vss_y"])
+    sheet.via(bits["vss"], rails["vss"], "metal2", "metal4")
+    sheet.via(rise.x, rise.y, "metal1", "metal4", pads=("metal2", "metal3", "metal4"))
+    sheet.wire("metal4", 0.2, (bits["vss"], rails["vss"]), (rise.x, rails["vss"]), rise)
+    sheet.wire("metal4", 0.2, (ground.x, rails["vss"]), ground)
+
+    # substrate ties
+    for tap, anchor in ((db.DPoint(bits["vss"] + 0.85, rails["vss"] - 0.1), db.DPoint(bits["vss"], rails["vss"])),
+                        (db.DPoint(core["rail_east"] + 0.75, core["vss_y"]), db.DPoint(core["rail_east"], core["vss_y"]))):
+        sheet.tie("ptap1", tap.x - 0.39, tap.y - 0.39, 0.78, 0.78)
+        sheet.wire("metal1", 0.3, anchor, (tap.x, anchor.y))
+
+    # foot
+    foot_y = rails["foot"]
+    drop = db.DPoint(core["foot_b"].x, ground.y + 0.525)
+    sheet.wire("metal1", 0.16, core["foot_b"], drop)
+    east_x = ls["east"] + 0.4
+    tie = core["foot_tie"]
+    for point in (drop, ls["foot"], tie):
+        sheet.via(point.x, point.y, "metal1", "metal5")
+    sheet.via(bits["foot"], foot_y, "metal2", "metal5")
+    sheet.wire("metal5", 0.3, (bits["foot"], foot_y), (ls["foot"].x, foot_y), ls["foot"], (ls["foot"].x, drop.y), drop)
+    sheet.wire("metal5", 0.3, (ls["foot"].x, drop.y), (east_x, drop.y), (east_x, tie.y), tie)
+    node = core["foot_node"]
+    sheet.wire("metal2", 0.2, node, (node.x, tie.y), tie)
+    sheet.wire("metal2", 0.2, (core["foot_n4"].x, core["foot_n4"].y - 0.145), (core["foot_n4"].x, tie.y))
+
+    # level
+    west, target = core["level_west"], ls["level"]
+    sheet.via(target.x, west.y, pads=("metal1",))
+    sheet.wire("metal2", 0.2, west, (ls["level_pad"].x, west.y))
+    sheet.wire("metal2", 0.31, (ls["level_pad"].x, west.y), ls["level_pad"])
+    pad = core["level"]
+    low = db.DPoint(pad.x, pad.y - 0.085)
+    sheet.via(low.x, low.y)
+    sheet.wire("metal2", 0.2, (pad.x, west.y), low)
+
+    # levelb
+    start, end = core["levelb_west"], ls["levelb"]
+    turn = db.DPoint(end.x, ls["levelb_y"])
+    sheet.via(turn.x, turn.y, "metal1", "metal3")
+    sheet.wire("metal3", 0.2, start, (turn.x, start.y), turn)
+
+    # outn and mirror
+    start, end = core["outn"], ls["outn"]
+    bend = core["vss_y"]
+    for point in (start, end):
+        sheet.via(point.x, point.y)
     sheet.wire("metal2", 0.2, start, (start.x, bend), (end.x, bend), end)
 
-    # foot and vss rails
-    east = max(core["east"], ls["east"]) + 0.5
-    foot_x, vss_x = east, east + 0.6
-    sheet.wire("metal1", 0.3, core["foot"], (foot_x, core["foot"].y))
-    sheet.wire("metal1", 0.3, core["vss"], (vss_x, core["vss"].y))
-    sheet.wire("metal1", 0.3, ls["vss"], (vss_x, ls["vss"].y))
-    for x, top, rail in ((foot_x, core["foot"].y, rails["foot"]), (vss_x, core["vss"].y, rails["vss"])):
-        sheet.via(x, top)
-        sheet.via(x, rail)
-        sheet.wire("metal2", 0.2, (x, top), (x, rail))
-    sheet.via(vss_x, ls["vss"].y)
-    sheet.wire("metal1", 0.3, (bits["foot"], rails["foot"]), (foot_x, rails["foot"]))
-    sheet.wire("metal1", 0.3, (bits["vss"], rails["vss"]), (vss_x, rails["vss"]))
-    sheet.via(foot_x, ls["foot"].y, "metal2", "metal3")
-    sheet.wire("metal3", 0.2, ls["foot"], (foot_x, ls["foot"].y))
-    low = core["row_vss"]
-    middle = (core["bottom"] + ls["top"]) / 2
-    sheet.wire("metal3", 0.2, low, (low.x, middle), (vss_x, middle))
-    sheet.via(vss_x, middle, "metal2", "metal3")
+    mirror, line = core["mirror"], ls["mirror"]
+    sheet.via(mirror.x, mirror.y, "metal1", "metal3")
+    sheet.via(line.x, line.y, "metal2", "metal3", pads=("metal3",))
+    sheet.box("metal2", line.x - 0.155, line.y - 0.155, line.x + 0.155, line.y + 0.155)
+    sheet.wire("metal3", 0.2, mirror, (mirror.x, line.y), line)
 
-    # spike to the east edge
+    # spike
     spike = ls["spike"]
-    sheet.wire("metal3", 0.2, spike, (vss_x + 0.8, spike.y))
+    edge = ls["east"] + 0.9
+    sheet.via(spike.x, spike.y, "metal1", "metal4")
+    exit_y = spike.y - 0.7
+    sheet.wire("metal4", 0.2, spike, (spike.x, exit_y), (edge, exit_y))
 
-    ports = {"iref": ("metal2", dac["iref"]), "spike": ("metal3", db.DPoint(vss_x + 0.6, spike.y)),
-             "vddn": ("metal1", dac["vddn"]), "vddl": ("metal1", ls["vddl"]), "vss": ("metal1", core["vss"]),
-             "mem": ("metal2", core["mem"]), "out": ("metal5", core["out"]), "outb": ("metal2", core["outb"])}
-    ports.update({f"w{bit}": ("metal1", bits[f"w{bit}"]) for bit in range(4)})
-    for name, (metal, point) in ports.items():
+    draw_feedback(sheet, core["pick"], core["out"])
+
+    # ports and probed nets
+    labels = {"iref": ("metal2", dac["iref"]), "spike": ("metal4", db.DPoint(edge - 0.1, exit_y)),
+              "vddn": ("metal1", dac["vddn"]), "vddl": ("metal1", ls["vddl"]), "vss": ("metal1", rise),
+              "mem": ("metal2", db.DPoint(dac["mem"].x + 0.4, dac["mem"].y)), "out": ("metal4", core["out"]),
+              "outb": ("metal1", core["outb"]), "outn": ("metal2", start), "level": ("metal2", west),
+              "levelb": ("metal3", core["levelb_west"]), "foot": ("metal5", db.DPoint(east_x, drop.y))}
+    labels.update({f"w{bit}": ("metal1", bits[f"w{bit}"]) for bit in range(4)})
+    for name, (metal, point) in labels.items():
         sheet.label(metal, name, point.x, point.y)
-
-    # origin at the lower left corner
-    box = cell.dbbox()
-    cell.transform(db.DTrans(-box.left, -box.bottom))
     return layout, cell
 
 

@@ -484,6 +484,64 @@ def test_codes_charge_needs_outb(tmp_path):
         run("codes", tmp_path)
 
 
+def test_codes_static_trip(tmp_path):
+    # trips of codes 1 to 4 on the line 100 mV + 300 ns times the ramp slope, with mem from -20 mV
+    # and a ramp of the period less 229.5 ns
+    static, delay, low = 0.1, 300e-9, -0.02
+    options = {}
+    for code in (1, 2, 3, 4):
+        ramp = 1 / (code * 100e3) - 229.5e-9
+        options[code] = {"mem_trip": (static * ramp - delay * low) / (ramp - delay)}
+    figures = run("codes", write_codes(tmp_path, options=options))
+    assert figures["vtrip_static_mv"] == pytest.approx(100, rel=1e-6)
+    assert figures["trip_delay_ns"] == pytest.approx(300, rel=1e-6)
+
+
+def test_codes_static_trip_of_equal_trips(tmp_path):
+    figures = run("codes", write_codes(tmp_path))
+    assert figures["vtrip_static_mv"] == pytest.approx(150, rel=1e-6)
+    assert figures["trip_delay_ns"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("codes", [(1, 2, 3, 4), (4, 3, 2, 1), (2, 4, 1, 3)])
+def test_static_trip_least_squares(codes):
+    # the line through (1, 100), (2, 130), (3, 140), (4, 170), slopes in 10 mV/us and trips in mV,
+    # is 80 mV at zero slope and rises 22 mV per 10 mV/us, which is 2.2 us
+    points = {1: (10e3, 0.100), 2: (20e3, 0.130), 3: (30e3, 0.140), 4: (40e3, 0.170)}
+    trip, delay = measure.static_trip({code: points[code] for code in codes})
+    assert trip == pytest.approx(0.080, rel=1e-9)
+    assert delay == pytest.approx(2.2e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("points, message", [
+    ({1: (10e3, 0.1)}, "the static trip needs the ramps of at least 2 codes, 1 given"),
+    ({}, "at least 2 codes, 0 given"),
+    ({1: (10e3, 0.1), 2: (15e3, 0.12), 3: (19e3, 0.13)}, "span only 1.9 times, at least 2 needed"),
+    ({1: (10e3, 0.1), 2: (10e3, 0.12)}, "span only 1 times"),
+    ({1: (10e3, 0.1), 2: (-20e3, 0.12)}, "a ramp slope of codes \\[1, 2\\] is not positive"),
+    ({1: (10e3, 0.1), 2: (20e3, float("nan"))}, "not a number"),
+])
+def test_static_trip_degenerate(points, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.static_trip(points)
+
+
+def test_codes_garbled_trip_code(tmp_path):
+    write_codes(tmp_path)
+    shutil.copy(CASES / "garbled_wave.txt", tmp_path / "wave_c3.txt")
+    with pytest.raises(MeasureError, match=r"wave_c3\.txt:3: garbled line"):
+        run("codes", tmp_path)
+
+
+def test_codes_trip_code_without_mem(tmp_path):
+    write_codes(tmp_path)
+    columns = regular(1 / 200e3, 9)
+    del columns["mem"]
+    write_wave(tmp_path / "wave_c2.txt", columns)
+    with pytest.raises(MeasureError, match="wave_c2.txt: no column 'mem'"):
+        run("codes", tmp_path)
+
+
 # supply bench
 
 def write_supply(directory, rates):
@@ -629,12 +687,21 @@ def test_startup_needs_settled_iref(tmp_path):
 
 # step bench
 
-CODE_EDGES = (20e-6, 40e-6, 60e-6, 80e-6)
 FIRST_SPAN = spaced(20.3e-6, 1e-6, 20)
 SECOND_SPAN = spaced(60.7e-6, 1.25e-6, 16)
+THIRD_SPAN = spaced(100.5e-6, 1e-6, 8)
+SPANS = FIRST_SPAN + SECOND_SPAN + THIRD_SPAN
+
+# the last falling edge lands 5 ns after the rise of out of the last cycle, 15.5 ns before its spike
+CODE_EDGES = (20e-6, 40e-6, 60e-6, 80e-6, 100e-6, THIRD_SPAN[-1] + 5e-9)
 
 
-def step_dir(directory, cycles, spikes=None, edges=CODE_EDGES, window=None, end=100e-6):
+def step_window(edges):
+    names = [f"{'down' if index % 2 else 'up'}{index // 2 + 1}" for index in range(len(edges))]
+    return "".join(f"{name} = {edge!r}\n" for name, edge in zip(names, edges))
+
+
+def step_dir(directory, cycles, spikes=None, edges=CODE_EDGES, window=None, end=130e-6):
     """All four bits switch together over EDGE at each code edge, from code 0. Spikes are
     (start, width, top), with top a share of vddl."""
     cycles = sorted(cycles)
@@ -657,10 +724,7 @@ def step_dir(directory, cycles, spikes=None, edges=CODE_EDGES, window=None, end=
         columns[f"w{bit}"] = np.interp(time, *zip(*bits))
     write_wave(directory / "wave.txt", columns)
 
-    if window is None:
-        names = [f"{'down' if index % 2 else 'up'}{index // 2 + 1}" for index in range(len(edges))]
-        window = "".join(f"{name} = {edge!r}\n" for name, edge in zip(names, edges))
-    (directory / "window.txt").write_text(window)
+    (directory / "window.txt").write_text(step_window(edges) if window is None else window)
     return directory
 
 
@@ -670,23 +734,51 @@ def step_fault(directory):
     return fault.value
 
 
+def step_spikes(cycles, changed=None):
+    """One 50 ns full pulse 20 ns after each cycle, with (start: (width, top)) in place of some."""
+    changed = changed or {}
+    return [(start + 20e-9, *changed.get(start, (50e-9, 1.0))) for start in sorted(cycles)]
+
+
+def replace_column(directory, name, values):
+    wave = measure.read_wave(directory / "wave.txt")
+    columns = dict(wave.columns)
+    columns[name] = values(columns["time"], columns[name])
+    write_wave(directory / "wave.txt", columns)
+    return directory
+
+
 def test_step_clean(tmp_path):
-    # the first pulses follow the rising edges at 20.0005 and 60.0005 us by 0.3205 and 0.7205 us
-    figures = run("step", step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN))
+    # the first pulses follow the rising edges at 20.0005, 60.0005 and 100.0005 us by 0.3205,
+    # 0.7205 and 0.5205 us
+    figures = run("step", step_dir(tmp_path, SPANS))
     assert figures["pulse_errors"] == 0
     assert figures["code0_cycles"] == 0
-    assert figures["code15_cycles_min"] == 16
+    assert figures["code15_cycles_min"] == 8
     assert figures["first_cycle_us"] == pytest.approx(0.7205, rel=1e-9)
     assert figures["code0_spike_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["caught_edges"] == 1
+    assert figures["edge_after_out_ns"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["spike_after_edge_ns"] == pytest.approx(15.5, rel=1e-6)
+
+
+def test_step_stopped_ramp_keeps_its_charge(tmp_path):
+    # the edge at 40 us stops a ramp that stands at 4 mV, and a ramp at 250 mV there is not
+    # judged either; only the caught cycle at 107.5 us must end at its reset level of -20 mV
+    figures = run("step", step_dir(tmp_path, SPANS))
+    assert figures["code0_mem_mv"] == pytest.approx(-20, rel=1e-9)
+    directory = replace_column(step_dir(tmp_path, SPANS), "mem",
+                               lambda time, values: np.where((time > 40e-6) & (time < 60e-6), 0.25, values))
+    assert run("step", directory)["code0_mem_mv"] == pytest.approx(-20, rel=1e-9)
 
 
 def test_step_cycle_in_code_0_after_the_allowance(tmp_path):
     # the cycle 1.5 us after the falling edge may finish, the one at 3 us may not
-    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + [41.5e-6, 43e-6] + SECOND_SPAN))
+    fault = step_fault(step_dir(tmp_path, SPANS + [41.5e-6, 43e-6]))
     assert fault.figures["code0_cycles"] == 1
     assert fault.figures["pulse_errors"] == 0
     assert fault.figures["code0_spike_pct"] == pytest.approx(100, rel=1e-9)
-    assert "2 faults over 4 code edges and 38 membrane cycles" in str(fault)
+    assert "2 faults over 6 code edges and 46 membrane cycles" in str(fault)
     assert "cycle 22 at 43.0005 us in the code 0 span from 40.0005 us" in str(fault)
     assert "spike at 43.0202 us reaches 100 % of vddl in the code 0 span from 40.0005 us" in str(fault)
 
@@ -694,21 +786,18 @@ def test_step_cycle_in_code_0_after_the_allowance(tmp_path):
 def test_step_merged_pulse_in_code_15(tmp_path):
     # out rises again at 62.3 us under the pulse of the cycle at 61.95 us
     merged = SECOND_SPAN[1]
-    spikes = [(start + 20e-9, 500e-9 if start == merged else 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
-    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN + [62.3e-6], spikes=spikes))
+    spikes = step_spikes(SPANS, {merged: (500e-9, 1.0)})
+    fault = step_fault(step_dir(tmp_path, SPANS + [62.3e-6], spikes=spikes))
     assert fault.figures["pulse_errors"] == 1
     assert fault.figures["code0_cycles"] == 0
-    assert fault.figures["code15_cycles_min"] == 17
+    assert fault.figures["code15_cycles_min"] == 8
     assert "cycle 23 at 62.3005 us shares the pulse that rose at 61.971 us" in str(fault)
 
 
 def test_step_out_still_high_after_the_allowance(tmp_path):
     # the cycle at 39.5 us gives its pulse, but out stays up past the allowance
-    directory = step_dir(tmp_path, FIRST_SPAN + [39.5e-6] + SECOND_SPAN)
-    wave = measure.read_wave(directory / "wave.txt")
-    columns = dict(wave.columns)
-    columns["out"] = np.where((columns["time"] > 39.6e-6) & (columns["time"] < 43e-6), 0.35, columns["out"])
-    write_wave(directory / "wave.txt", columns)
+    directory = step_dir(tmp_path, SPANS + [39.5e-6])
+    replace_column(directory, "out", lambda time, out: np.where((time > 39.6e-6) & (time < 43e-6), 0.35, out))
     fault = step_fault(directory)
     assert fault.figures["code0_cycles"] == 1
     assert fault.figures["pulse_errors"] == 0
@@ -717,9 +806,8 @@ def test_step_out_still_high_after_the_allowance(tmp_path):
 
 def test_step_spike_still_up_after_the_allowance(tmp_path):
     # out of the cycle at 41.8 us falls in time, its 300 ns pulse does not
-    spikes = [(start + 20e-9, 300e-9 if start == 41.8e-6 else 50e-9, 1.0) for start in FIRST_SPAN + [41.8e-6]]
-    spikes += [(start + 20e-9, 50e-9, 1.0) for start in SECOND_SPAN]
-    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + [41.8e-6] + SECOND_SPAN, spikes=spikes))
+    spikes = step_spikes(SPANS + [41.8e-6], {41.8e-6: (300e-9, 1.0)})
+    fault = step_fault(step_dir(tmp_path, SPANS + [41.8e-6], spikes=spikes))
     assert fault.figures["code0_cycles"] == 0
     assert fault.figures["pulse_errors"] == 0
     assert "1 fault over" in str(fault)
@@ -728,9 +816,7 @@ def test_step_spike_still_up_after_the_allowance(tmp_path):
 
 def test_step_cycle_stopped_at_the_falling_edge(tmp_path):
     # a cycle that the cut-off stops just after the falling edge gives no pulse, which is clean
-    cycles = FIRST_SPAN + [40.0075e-6] + SECOND_SPAN
-    spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
-    figures = run("step", step_dir(tmp_path, cycles, spikes=spikes))
+    figures = run("step", step_dir(tmp_path, SPANS + [40.0075e-6], spikes=step_spikes(SPANS)))
     assert figures["pulse_errors"] == 0
     assert figures["stopped_cycles"] == 1
     assert figures["code0_cycles"] == 0
@@ -738,9 +824,7 @@ def test_step_cycle_stopped_at_the_falling_edge(tmp_path):
 
 def test_step_cycle_without_pulse_before_the_falling_edge(tmp_path):
     # the same cycle 10 ns before the edge is still at code 15 and must give its pulse
-    cycles = FIRST_SPAN + [39.99e-6] + SECOND_SPAN
-    spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN]
-    fault = step_fault(step_dir(tmp_path, cycles, spikes=spikes))
+    fault = step_fault(step_dir(tmp_path, SPANS + [39.99e-6], spikes=step_spikes(SPANS)))
     assert fault.figures["pulse_errors"] == 1
     assert fault.figures["stopped_cycles"] == 0
     assert "cycle 21 at 39.9905 us gave no pulse" in str(fault)
@@ -748,18 +832,82 @@ def test_step_cycle_without_pulse_before_the_falling_edge(tmp_path):
 
 def test_step_partial_pulse_at_the_falling_edge(tmp_path):
     # a stopped cycle may not leave a partial pulse at spike
-    cycles = FIRST_SPAN + [40.0075e-6] + SECOND_SPAN
-    spikes = [(start + 20e-9, 50e-9, 0.5 if start == 40.0075e-6 else 1.0) for start in cycles]
-    fault = step_fault(step_dir(tmp_path, cycles, spikes=spikes))
+    cycles = SPANS + [40.0075e-6]
+    fault = step_fault(step_dir(tmp_path, cycles, spikes=step_spikes(cycles, {40.0075e-6: (50e-9, 0.5)})))
     assert fault.figures["pulse_errors"] == 1
     assert fault.figures["stopped_cycles"] == 0
     assert "cycle 21 at 40.008 us gave a partial pulse" in str(fault)
 
 
+def test_step_pulse_dropped_at_the_caught_edge(tmp_path):
+    # out of the last cycle rose 5 ns before the edge, so the cut-off may not take its pulse
+    fault = step_fault(step_dir(tmp_path, SPANS, spikes=step_spikes(SPANS[:-1])))
+    assert fault.figures["pulse_errors"] == 1
+    assert fault.figures["stopped_cycles"] == 0
+    assert fault.figures["caught_edges"] == 1
+    assert fault.figures["edge_after_out_ns"] == pytest.approx(5.0, rel=1e-6)
+    assert "spike_after_edge_ns" not in fault.figures
+    assert "1 fault over 6 code edges and 44 membrane cycles: cycle 44 at 107.5 us gave no pulse" in str(fault)
+
+
+def test_step_partial_pulse_at_the_caught_edge(tmp_path):
+    spikes = step_spikes(SPANS, {THIRD_SPAN[-1]: (50e-9, 0.6)})
+    fault = step_fault(step_dir(tmp_path, SPANS, spikes=spikes))
+    assert fault.figures["pulse_errors"] == 1
+    assert fault.figures["spike_after_edge_ns"] == pytest.approx(20 + 2 * 0.5 / 0.6 - 5.5, rel=1e-6)
+    assert "cycle 44 at 107.5 us gave a partial pulse" in str(fault)
+
+
+@pytest.mark.parametrize("mem, clean", [(0.17, True), (0.18, False)])
+def test_step_mem_left_high_after_the_caught_edge(tmp_path, mem, clean):
+    # half of vddn is 175 mV; mem stays at its level from the last sample of the cycle at 107.5 us on
+    directory = replace_column(step_dir(tmp_path, SPANS), "mem",
+                               lambda time, values: np.where(time > 107.6e-6, mem, values))
+    if clean:
+        assert run("step", directory)["code0_mem_mv"] == pytest.approx(170, rel=1e-9)
+        return
+    fault = step_fault(directory)
+    assert fault.figures["code0_mem_mv"] == pytest.approx(180, rel=1e-9)
+    assert fault.figures["pulse_errors"] == 0
+    assert ("1 fault over 6 code edges and 44 membrane cycles: mem at 180 mV at 109.505 us, the end of the "
+            "allowance in the code 0 span from 107.505 us, not below half of vddn (175 mV)") in str(fault)
+
+
+def test_step_needs_a_caught_edge(tmp_path):
+    # with the last falling edge 500 ns after the cycle, out is down again and the spike has risen
+    edges = CODE_EDGES[:-1] + (THIRD_SPAN[-1] + 500e-9,)
+    fault = step_fault(step_dir(tmp_path, SPANS, edges=edges))
+    assert fault.figures["caught_edges"] == 0
+    assert "edge_after_out_ns" not in fault.figures
+    assert "1 fault over 6 code edges and 44 membrane cycles: no falling edge lands between the rise of out " \
+           "and the rise of spike of a cycle" in str(fault)
+
+
+def test_step_edge_after_the_spike_is_not_caught(tmp_path):
+    # 25 ns after out the spike of the cycle has already risen at 21 ns
+    edges = CODE_EDGES[:-1] + (THIRD_SPAN[-1] + 25e-9,)
+    fault = step_fault(step_dir(tmp_path, SPANS, edges=edges))
+    assert fault.figures["caught_edges"] == 0
+
+
+@pytest.mark.parametrize("second, third, after_out, after_edge", [
+    (12e-9, 5e-9, 5.0, 8.5),
+    (5e-9, 12e-9, 5.0, 8.5),
+    (3e-9, 15e-9, 3.0, 5.5),
+])
+def test_step_closest_caught_edges(tmp_path, second, third, after_out, after_edge):
+    # two caught edges; each figure is the smaller of the two
+    edges = (20e-6, 40e-6, 60e-6, SECOND_SPAN[-1] + second, 100e-6, THIRD_SPAN[-1] + third)
+    figures = run("step", step_dir(tmp_path, SPANS, edges=edges))
+    assert figures["caught_edges"] == 2
+    assert figures["edge_after_out_ns"] == pytest.approx(after_out, rel=1e-6)
+    assert figures["spike_after_edge_ns"] == pytest.approx(after_edge, rel=1e-6)
+
+
 @pytest.mark.parametrize("top, clean", [(0.08, True), (0.12, False)])
 def test_step_spike_level_in_code_0(tmp_path, top, clean):
-    spikes = sorted([(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN + SECOND_SPAN] + [(50e-6, 100e-9, top)])
-    directory = step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, spikes=spikes)
+    spikes = sorted(step_spikes(SPANS) + [(50e-6, 100e-9, top)])
+    directory = step_dir(tmp_path, SPANS, spikes=spikes)
     if clean:
         assert run("step", directory)["code0_spike_pct"] == pytest.approx(8, rel=1e-9)
         return
@@ -771,7 +919,7 @@ def test_step_spike_level_in_code_0(tmp_path, top, clean):
 
 @pytest.mark.parametrize("count, clean", [(4, False), (5, True)])
 def test_step_needs_five_cycles_at_code_15(tmp_path, count, clean):
-    directory = step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN[:count])
+    directory = step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN[:count] + THIRD_SPAN)
     if clean:
         assert run("step", directory)["code15_cycles_min"] == 5
         return
@@ -781,65 +929,272 @@ def test_step_needs_five_cycles_at_code_15(tmp_path, count, clean):
 
 
 def test_step_code_15_span_without_pulse(tmp_path):
-    spikes = [(start + 20e-9, 50e-9, 1.0) for start in FIRST_SPAN]
-    fault = step_fault(step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, spikes=spikes))
+    fault = step_fault(step_dir(tmp_path, SPANS, spikes=step_spikes(FIRST_SPAN + THIRD_SPAN)))
     assert "first_cycle_us" not in fault.figures
     assert "code 15 span from 60.0005 us gave no full-swing pulse" in str(fault)
 
 
+EDGES_TEXT = "up1 = 2e-05\ndown1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\nup3 = 0.0001\n"
+
+
 @pytest.mark.parametrize("window, message", [
-    ("up1 = 2.1e-05\ndown1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\n",
+    (EDGES_TEXT.replace("up1 = 2e-05", "up1 = 2.1e-05") + f"down3 = {CODE_EDGES[-1]!r}\n",
      r"w0 switches at 20\.0005 us, 999\.5 ns from the code edge at 21 us"),
-    ("up1 = 4e-05\ndown1 = 2e-05\nup2 = 6e-05\ndown2 = 8e-05\n",
-     "code edges out of order, down1 at 20 us is not after up1 at 40 us"),
-    ("down1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\n", "no line 'up1 = seconds'"),
-    ("up1 = 2e-05\nup2 = 6e-05\ndown2 = 8e-05\n", "no line 'down1 = seconds'"),
-    ("up1 = 2e-05\ndown1 = 4e-05\n", "w0 switches 4 times, but the window gives 2 code edges"),
+    (EDGES_TEXT.replace("up1 = 2e-05", "up1 = 4e-05").replace("down1 = 4e-05", "down1 = 2e-05")
+     + f"down3 = {CODE_EDGES[-1]!r}\n", "code edges out of order, down1 at 20 us is not after up1 at 40 us"),
+    (EDGES_TEXT.replace("up1 = 2e-05\n", "") + f"down3 = {CODE_EDGES[-1]!r}\n", "no line 'up1 = seconds'"),
+    (EDGES_TEXT.replace("down1 = 4e-05\n", "") + f"down3 = {CODE_EDGES[-1]!r}\n", "no line 'down1 = seconds'"),
+    ("up1 = 2e-05\ndown1 = 4e-05\n", "w0 switches 6 times, but the window gives 2 code edges"),
+    (EDGES_TEXT + f"down3 = {CODE_EDGES[-1]!r}\ndown3 = 1.2e-4\n", "'down3' appears twice"),
     ("t0 = 2e-05\n", "line 't0' is not a code edge"),
     ("", "empty file"),
     ("up1 = 20 us\n", "garbled line 'up1 = 20 us'"),
 ])
 def test_step_broken_window(tmp_path, window, message):
     with pytest.raises(MeasureError, match=message):
-        run("step", step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, window=window))
+        run("step", step_dir(tmp_path, SPANS, window=window))
 
 
 def test_step_bits_that_never_switch(tmp_path):
-    window = "up1 = 2e-05\ndown1 = 4e-05\nup2 = 6e-05\ndown2 = 8e-05\n"
-    with pytest.raises(MeasureError, match="w0 switches 0 times, but the window gives 4 code edges"):
-        run("step", step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN, edges=(), window=window))
+    with pytest.raises(MeasureError, match="w0 switches 0 times, but the window gives 6 code edges"):
+        run("step", step_dir(tmp_path, SPANS, edges=(), window=step_window(CODE_EDGES)))
 
 
 def test_step_missing_wave(tmp_path):
-    step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN)
+    step_dir(tmp_path, SPANS)
     (tmp_path / "wave.txt").unlink()
     with pytest.raises(MeasureError, match=r"wave\.txt: missing file"):
         run("step", tmp_path)
 
 
 def test_step_garbled_wave(tmp_path):
-    step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN)
+    step_dir(tmp_path, SPANS)
     shutil.copy(CASES / "garbled_wave.txt", tmp_path / "wave.txt")
     with pytest.raises(MeasureError, match=r":3: garbled line .* not a number"):
         run("step", tmp_path)
 
 
 def test_step_needs_the_bit_columns(tmp_path):
-    step_dir(tmp_path, FIRST_SPAN + SECOND_SPAN)
+    step_dir(tmp_path, SPANS)
     shutil.copy(CASES / "ngspice_wave.txt", tmp_path / "wave.txt")
     with pytest.raises(MeasureError, match="no column 'w0'"):
         run("step", tmp_path)
 
 
+def test_step_needs_the_mem_column(tmp_path):
+    directory = step_dir(tmp_path, SPANS)
+    wave = measure.read_wave(directory / "wave.txt")
+    write_wave(directory / "wave.txt", {name: values for name, values in wave.columns.items() if name != "mem"})
+    with pytest.raises(MeasureError, match="no column 'mem'"):
+        run("step", directory)
+
+
 def test_main_prints_step_figures_before_a_fault(tmp_path, capsys):
-    directory = step_dir(tmp_path, FIRST_SPAN + [43e-6] + SECOND_SPAN)
+    directory = step_dir(tmp_path, SPANS + [43e-6])
     assert measure.main(["step", str(directory)]) == 1
     captured = capsys.readouterr()
     printed = dict(line.split(" = ") for line in captured.out.splitlines())
     assert list(printed) == ["pulse_errors", "stopped_cycles", "code0_cycles", "code15_cycles_min", "first_cycle_us",
-                             "code0_spike_pct"]
+                             "code0_spike_pct", "code0_mem_mv", "caught_edges", "edge_after_out_ns",
+                             "spike_after_edge_ns"]
     assert printed["code0_cycles"] == "1"
     assert "capspyk.measure step: error:" in captured.err and "cycle 21 at 43.0005 us" in captured.err
+
+
+# supply order bench
+
+ORDER_STARTS = {"vddn_absent": {"vddl": 1e-6}, "vddl_first": {"vddl": 1e-6, "vddn": 31e-6},
+                "vddn_first": {"vddn": 1e-6, "vddl": 31e-6}}
+ORDER_CYCLES = spaced(33e-6, 5e-6, 12)
+
+
+def order_wave(path, starts, end, cycles=(), spikes=None, level=None, ivddl=None, ramp=1e-6):
+    """Supplies ramp from 0 over ramp from their starts, and a supply without a start stays at 0.
+    Spikes are (start, top) with top a share of the final vddl; level and ivddl are (time, value) points."""
+    spikes = [(start + 20e-9, 1.0) for start in cycles] if spikes is None else spikes
+    columns = train(list(cycles), end, spikes=sorted(spikes))
+    level = level or [(0.0, 0.0)]
+    ivddl = ivddl or [(0.0, 3e-9)]
+    supplies = {name: [(0.0, 0.0), (starts[name], 0.0), (starts[name] + ramp, top)] if name in starts
+                else [(0.0, 0.0)] for name, top in (("vddn", 0.35), ("vddl", 1.2))}
+
+    corners = [t for points in (level, ivddl, *supplies.values()) for t, _ in points]
+    time = np.unique(np.concatenate((columns["time"], corners, [end])))
+    time = time[time <= end]
+    columns = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    for name, points in (("level", level), ("ivddl", ivddl), *supplies.items()):
+        columns[name] = np.interp(time, *zip(*points))
+    write_wave(path, columns)
+
+
+def order_window(starts=ORDER_STARTS, ramp=1e-6):
+    lines = [f"ramp = {ramp!r}"] + [f"{run}.{supply} = {start!r}" for run, entries in starts.items()
+                                    for supply, start in entries.items()]
+    return "\n".join(lines) + "\n"
+
+
+def order_dir(directory, absent_spike=0.05, early=None, cycles=None, spikes=None):
+    """The spike of the vddn_absent run peaks at absent_spike of vddl at 300 us; early maps a run to
+    the top of a spike at 10 us, before both supplies are up."""
+    early = early or {}
+    cycles = cycles or {}
+    spikes = spikes or {}
+
+    # the tail holds a 2 nA triangle over 10 us on 3 nA, and the larger peak at 200 us lies before it
+    ivddl = [(0.0, 3e-9), (200e-6, 3e-9), (200.5e-6, 50e-9), (201e-6, 3e-9), (440e-6, 3e-9), (445e-6, 5e-9),
+             (450e-6, 3e-9), (500e-6, 3e-9)]
+    order_wave(directory / "wave_vddn_absent.txt", ORDER_STARTS["vddn_absent"], 500e-6,
+               spikes=[(300e-6, absent_spike)], level=[(0.0, 0.0), (2e-6, 0.3), (500e-6, 0.2)], ivddl=ivddl)
+    for run in ("vddl_first", "vddn_first"):
+        run_cycles = cycles.get(run, ORDER_CYCLES)
+        run_spikes = spikes.get(run, [(start + 20e-9, 1.0) for start in run_cycles])
+        if run in early:
+            run_spikes = [(10e-6, early[run])] + run_spikes
+        order_wave(directory / f"wave_{run}.txt", ORDER_STARTS[run], 92e-6, run_cycles, run_spikes)
+    (directory / "window.txt").write_text(order_window())
+    return directory
+
+
+def test_order_clean(tmp_path):
+    figures = run("order", order_dir(tmp_path, early={"vddl_first": 0.08}))
+    assert figures["absent_spike_pct"] == pytest.approx(8, rel=1e-9)
+    assert figures["pulse_errors"] == 0
+    assert figures["vddn_absent_spike_pct"] == pytest.approx(5, rel=1e-9)
+    assert figures["vddn_absent_spike_after_ramp_pct"] == pytest.approx(5, rel=1e-9)
+    assert figures["vddn_absent_level_pct"] == pytest.approx(25, rel=1e-9)
+    assert figures["vddn_absent_ivddl_mean_na"] == pytest.approx(3.1, rel=1e-9)
+    assert figures["vddn_absent_ivddl_peak_na"] == pytest.approx(5, rel=1e-9)
+    assert figures["vddl_first_early_spike_pct"] == pytest.approx(8, rel=1e-9)
+    assert figures["vddn_first_early_spike_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["vddl_first_cycles"] == 12
+    assert figures["vddn_first_cycles"] == 12
+
+
+@pytest.mark.parametrize("absent, vddl_first, vddn_first, worst", [
+    (0.05, 0.08, 0.02, 8), (0.08, 0.05, 0.02, 8), (0.02, 0.05, 0.09, 9), (0.12, 0.0, 0.0, 12),
+])
+def test_order_highest_spike_before_both_are_up(tmp_path, absent, vddl_first, vddn_first, worst):
+    early = {"vddl_first": vddl_first, "vddn_first": vddn_first}
+    figures = run("order", order_dir(tmp_path, absent_spike=absent, early=early))
+    assert figures["absent_spike_pct"] == pytest.approx(worst, rel=1e-9)
+
+
+def test_order_glitch_in_the_vddl_ramp(tmp_path):
+    # a 30 % spike at 1.5 us, inside the vddl ramp, is printed apart; the row takes the 4 % after it
+    directory = order_dir(tmp_path)
+    order_wave(tmp_path / "wave_vddn_absent.txt", ORDER_STARTS["vddn_absent"], 500e-6,
+               spikes=[(1.5e-6, 0.3), (300e-6, 0.04)], level=[(0.0, 0.0), (500e-6, 0.3)])
+    figures = run("order", directory)
+    assert figures["absent_spike_pct"] == pytest.approx(4, rel=1e-9)
+    assert figures["vddn_absent_spike_pct"] == pytest.approx(30, rel=1e-9)
+    assert figures["vddn_absent_spike_after_ramp_pct"] == pytest.approx(4, rel=1e-9)
+
+
+def test_order_pulse_in_the_later_ramp_is_not_early(tmp_path):
+    # a pulse at 31.5 us lies inside the vddl ramp of the vddn_first run, once vddl is no longer absent,
+    # and one at 20 us, with vddl absent, is early
+    directory = order_dir(tmp_path)
+    spikes = [(31.5e-6, 1.0)] + [(start + 20e-9, 1.0) for start in ORDER_CYCLES]
+    order_wave(tmp_path / "wave_vddn_first.txt", ORDER_STARTS["vddn_first"], 92e-6, ORDER_CYCLES, spikes)
+    figures = run("order", directory)
+    assert figures["vddn_first_early_spike_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["pulse_errors"] == 0
+    order_wave(tmp_path / "wave_vddn_first.txt", ORDER_STARTS["vddn_first"], 92e-6, ORDER_CYCLES, [(20e-6, 1.0)] + spikes)
+    assert run("order", directory)["vddn_first_early_spike_pct"] == pytest.approx(100, rel=1e-9)
+
+
+@pytest.mark.parametrize("run_name", ["vddl_first", "vddn_first"])
+def test_order_missing_pulse_counts(tmp_path, run_name):
+    spikes = {run_name: [(start + 20e-9, 1.0) for start in ORDER_CYCLES if start != ORDER_CYCLES[4]]}
+    figures = run("order", order_dir(tmp_path, spikes=spikes))
+    assert figures["pulse_errors"] == 1
+    assert figures[f"{run_name}_pulse_errors"] == 1
+
+
+def test_order_partial_and_extra_pulses_count(tmp_path):
+    spikes = [(start + 20e-9, 0.6 if start == ORDER_CYCLES[2] else 1.0) for start in ORDER_CYCLES]
+    spikes += [(ORDER_CYCLES[7] + 1e-6, 1.0)]
+    figures = run("order", order_dir(tmp_path, spikes={"vddn_first": spikes}))
+    assert figures["vddn_first_pulse_errors"] == 2
+    assert figures["pulse_errors"] == 2
+
+
+def test_order_pulse_before_the_first_cycle_counts(tmp_path):
+    spikes = [(32.5e-6, 1.0)] + [(start + 20e-9, 1.0) for start in ORDER_CYCLES]
+    figures = run("order", order_dir(tmp_path, spikes={"vddl_first": spikes}))
+    assert figures["vddl_first_pulse_errors"] == 1
+
+
+@pytest.mark.parametrize("count, clean", [(4, False), (5, True)])
+def test_order_needs_five_cycles_once_both_are_up(tmp_path, count, clean):
+    directory = order_dir(tmp_path, cycles={"vddl_first": ORDER_CYCLES[:count]})
+    if clean:
+        assert run("order", directory)["vddl_first_cycles"] == 5
+        return
+    with pytest.raises(measure.MeasureFault, match="vddl_first: 4 membrane cycles after both supplies are up "
+                                                   "at 32 us, at least 5 needed") as fault:
+        run("order", directory)
+    assert fault.value.figures["vddl_first_cycles"] == 4
+
+
+@pytest.mark.parametrize("name", ["wave_vddn_absent.txt", "wave_vddl_first.txt", "wave_vddn_first.txt", "window.txt"])
+def test_order_missing_file(tmp_path, name):
+    (order_dir(tmp_path) / name).unlink()
+    with pytest.raises(MeasureError, match=f"{name}: missing file"):
+        run("order", tmp_path)
+
+
+@pytest.mark.parametrize("window, message", [
+    (order_window().replace("vddn_first.vddl = 3.1e-05\n", ""), "no line 'vddn_first.vddl = seconds'"),
+    (order_window().replace("ramp = 1e-06\n", ""), "no line 'ramp = seconds'"),
+    (order_window() + "vddl_first.vddn = 3.1e-05\n", "'vddl_first.vddn' appears twice"),
+    (order_window() + "vddn_absent.vddn = 0.0005\n", "line 'vddn_absent.vddn' is not a supply start"),
+    (order_window().replace("ramp = 1e-06", "ramp = 0"), "ramp of 0 s"),
+    (order_window().replace("vddl_first.vddl = 1e-06", "vddl_first.vddl = 3.1e-05")
+     .replace("vddl_first.vddn = 3.1e-05", "vddl_first.vddn = 1e-06"), r"vddl reaches 1\.2 V before its ramp at 31 us"),
+    (order_window().replace("vddn_first.vddl = 3.1e-05", "vddn_first.vddl = 2e-05"), "vddl is .* off its final"),
+    (order_window().replace("vddn_absent.vddl = 1e-06", "vddn_absent.vddl = 1 us"), "garbled line"),
+])
+def test_order_broken_window(tmp_path, window, message):
+    order_dir(tmp_path)
+    (tmp_path / "window.txt").write_text(window)
+    with pytest.raises(MeasureError, match=message):
+        run("order", tmp_path)
+
+
+def test_order_vddn_must_stay_absent(tmp_path):
+    directory = order_dir(tmp_path)
+    order_wave(tmp_path / "wave_vddn_absent.txt", {"vddl": 1e-6, "vddn": 400e-6}, 500e-6)
+    with pytest.raises(MeasureError, match="vddn reaches 350 mV, but it is held at 0"):
+        run("order", directory)
+
+
+def test_order_absent_run_needs_its_tail(tmp_path):
+    directory = order_dir(tmp_path)
+    order_wave(tmp_path / "wave_vddn_absent.txt", {"vddl": 1e-6}, 80e-6)
+    with pytest.raises(MeasureError, match="too short for 100 us of current after vddl is up"):
+        run("order", directory)
+
+
+def test_order_garbled_wave(tmp_path):
+    shutil.copy(CASES / "garbled_wave.txt", order_dir(tmp_path) / "wave_vddl_first.txt")
+    with pytest.raises(MeasureError, match=r"wave_vddl_first\.txt:3: garbled line"):
+        run("order", tmp_path)
+
+
+def test_order_needs_the_level_column(tmp_path):
+    path = order_dir(tmp_path) / "wave_vddn_absent.txt"
+    wave = measure.read_wave(path)
+    write_wave(path, {name: values for name, values in wave.columns.items() if name != "level"})
+    with pytest.raises(MeasureError, match="wave_vddn_absent.txt: no column 'level'"):
+        run("order", tmp_path)
+
+
+def test_main_prints_order_figures(tmp_path, capsys):
+    assert measure.main(["order", str(order_dir(tmp_path))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed)[:2] == ["absent_spike_pct", "pulse_errors"]
+    assert printed["pulse_errors"] == "0"
 
 
 # window and settling
