@@ -3,27 +3,30 @@ Capspyk spiking-neuron IP
 
 Capspyk turns a 4-bit synaptic weight into a spike rate. It is a refined Axon-Hillock neuron in
 deep subthreshold on IHP SG13G2, with its own 0.30 to 0.40 V supply, and it hands every spike to
-1.2 V logic as one full-swing pulse. The IP is one drawn cell of 457 um2 (layout configuration,
+1.2 V logic as one full-swing pulse. The IP is one drawn cell of 453 um2 (layout configuration,
 capspyk.area_um2) built from sg13_lv devices and one MIM capacitor.
 
 Every figure in this datasheet names the bench and corner that made it and the view it was taken
 on. "Extracted" is the netlist that `signoff` extracts from the drawn cell (`make layout`),
 with its wiring capacitance, and every bench of the specification runs on it. Bench figures come
 from one run of `.ci/run` on a clean clone (`signoff run signoff/capspyk.toml`). Model figures
-come from the model bench and from `make model-records`. The plots are drawn by
-`capspyk/plots.py` (`make plots`) from the codes bench of that run and from the model records,
-and each names its source in its title.
+come from the model bench of the same run, and the records of `make model-records` are of the
+previous revision of the core, as their sections say. The plots are drawn by `capspyk/plots.py`
+(`make plots`) from the codes bench of that run and from the model records, and each names its
+source in its title.
 
 Features
 --------
 
-- Spike rate set by a 4-bit weight, 0.87 MHz at code 15 and 74 kHz at code 1 at tt (codes bench,
+- Spike rate set by a 4-bit weight, 1.02 MHz at code 15 and 87 kHz at code 1 at tt (codes bench,
   tt, extracted).
-- 3.8 fJ a spike in the neuron domain at code 15, static power included (active bench, tt,
+- 5.0 fJ a spike in the neuron domain at code 15, static power included (active bench, tt,
   extracted).
 - One full-swing pulse on vddl per spike, into an sg13g2_buf_1 load.
-- Code 0 cuts the neuron off, and a change of code gives no missing, extra or partial pulse (step
-  bench, every corner, extracted).
+- Code 0 cuts the neuron off, and a change of code gives no missing, extra or partial pulse at tt
+  and fast (step bench, extracted); at slow a change to 0 just as out rises is listed as not met.
+- Either supply may come up first, and spike stays low while vddn is absent (order bench, every
+  corner, extracted).
 - Binary-weighted pMOS subthreshold DAC with 100 pA per LSB by design, drawn as a common-centroid
   array with a dummy ring.
 - A Python model of the rate against code, supply and temperature, fitted at each corner from
@@ -45,11 +48,13 @@ Block diagram
 
 The DAC mirrors the reference current into the membrane node mem with a gain of code/10. The
 membrane has no capacitor of its own. It is the input of inverter 1 with the drains and wiring
-on it (9.5 fF at tt, model bench, extracted). When mem reaches the trip of inverter 1, inverter 2 drives out high,
-and the MIM capacitor Cf from out back to mem gives the positive feedback. The level shifter
-raises level and spike, level enables the reset of mem through the reset nMOS, and a hold path
-keeps mem at vss until the pulse has ended. At code 0 the weight bits lift foot to vddl, so
-inverter 1 has no pull-down and the neuron cannot fire.
+on it (8.5 fF at code 15 and tt, codes bench, cmem_c15_ff, extracted, with the DAC current taken
+at its design gain). When mem reaches the trip of inverter 1, inverter 2 drives out high, and the
+MIM capacitor Cf from out back to mem gives the positive feedback. The level shifter raises level
+and spike, level enables the reset of mem through the reset nMOS, and a hold keeps mem on the
+reset stack until out has fallen. An interlock on levelb keeps inverter 1 from firing again
+before level has fallen, so every cycle gives exactly one pulse however short its ramp. At code
+0 foot rises toward vddl, so inverter 1 has no pull-down and the neuron cannot fire.
 
 Pins
 ----
@@ -68,11 +73,40 @@ spike       output     vddl            one pulse a spike, into one sg13g2_buf_1 
 Stopping the neuron
 ~~~~~~~~~~~~~~~~~~~
 
-Code 0 stops the neuron. The weight bits lift foot to vddl, and no cycle starts at any corner
-(codes bench, rate0_pct, every corner, extracted). Removing the reference current does not stop
-it. The reference diode then leaves iref near vddn, and the off units still put about 11 pA into
-mem at tt (model bench, tt, extracted; design notes, section Reference pin at vddn), which the core integrates like a very
-small code.
+Code 0 stops the neuron. With no weight bit set, the footer stacks release foot, the off current
+of a pMOS lifts it toward vddl over microseconds, and inverter 1 then has no pull-down, so no
+cycle starts at any corner (codes bench, rate0_pct, every corner, extracted). A cycle whose out
+has already risen holds foot down until it has ended, so at tt and fast it finishes its pulse and
+its reset (step bench, extracted). At slow a change to 0 within about 0.1 us after out rises
+leaves out partly up with no pulse (step bench, slow, extracted), which stays listed under Rows
+not met. A ramp that the change stops keeps its charge, and the next non-zero code continues it.
+Removing the reference current does not stop the neuron. The reference diode then leaves iref
+near vddn, and the off units still put a few pA into mem at tt, which the core integrates like a
+very small code.
+
+Supply order
+~~~~~~~~~~~~
+
+Either supply may come up first. While vddn is absent, an off nMOS holds the level shifter's
+internal node low, so spike stays low without any help from the 0.30 V domain.
+
+==========================================  ==========  ==========  ==========
+case (code 8, order bench, extracted)       tt          slow        fast
+==========================================  ==========  ==========  ==========
+vddl up, vddn held at 0 for 500 us:         0.0005 %    0.0007 %    0.0005 %
+highest spike after vddl is up
+the same, vddl current over the last        0.27 nA     0.68 nA     8.99 nA
+100 us
+vddl 30 us ahead: vddl current, 3 to        13.3 nA     0.07 nA     8.99 nA
+30 us
+vddn 30 us ahead: vddn current, 3 to        4.50 nA     2.35 nA     12.6 nA
+30 us
+pulse errors once both are up               0           0           0
+==========================================  ==========  ==========  ==========
+
+During its own 1 us ramp from 0 V, with vddn absent, vddl lets spike reach 5.5 % (fast) to 20 % (slow) of its final
+level for a moment. Once both supplies are up, every membrane cycle gives one pulse. A cycle may
+fire while the later supply is still ramping.
 
 Operating conditions
 --------------------
@@ -99,23 +133,29 @@ All figures are from the extracted cell, at the corner named in the column.
 ==========================================  ===========  ===========  ===========  ==========  =============================
 parameter                                   tt           slow         fast         limit       bench
 ==========================================  ===========  ===========  ===========  ==========  =============================
-rate at code 15                             0.866 MHz    0.328 MHz    1.106 MHz    0.3 to 6    codes (rate15_mhz)
-rate at code 8                              510 kHz      237 kHz      585 kHz                  codes (rate_c8_khz)
-rate at code 1                              74.1 kHz     50.9 kHz     62.3 kHz                 codes (rate_c1_khz)
-span, code 15 over code 1                   11.7         6.46         17.8         at least    codes (span)
+rate at code 15                             1.020 MHz    0.396 MHz    1.198 MHz    0.3 to 6    codes (rate15_mhz)
+rate at code 8                              603 kHz      283 kHz      638 kHz                  codes (rate_c8_khz)
+rate at code 1                              87.0 kHz     58.9 kHz     82.3 kHz                 codes (rate_c1_khz)
+span, code 15 over code 1                   11.7         6.72         14.6         at least    codes (span)
                                                                                    10
-smallest rise from one code to the next     5.8 %        3.5 %        7.1 %        at least 1  codes (min_step_pct)
-irregularity, worst code                    0.20 %       2.89 %       0.17 %       at most 5   codes (irregularity_pct)
+smallest rise from one code to the next     5.7 %        3.4 %        7.1 %        at least 1  codes (min_step_pct)
+irregularity, worst code                    0.22 %       2.87 %       0.18 %       at most 5   codes (irregularity_pct)
 code 0 rate over code 1 rate                0 %          0 %          0 %          at most 5   codes (rate0_pct)
-lowest pulse top                            100.7 %      100.1 %      100.7 %      at least    codes (pulse_high_min_pct)
+lowest pulse top                            100.9 %      100.2 %      100.9 %      at least    codes (pulse_high_min_pct)
                                             of vddl      of vddl      of vddl      90
-good spikes in 20 us at code 8              9            4            11           at least 5  function (good_spikes)
-first pulse after power-up, code 15         0.94 us      1.29 us      0.92 us      at most 50  startup (first_spike_us)
-charge a cycle at code 15                   1.60 fC      2.34 fC      1.43 fC                  codes (q_c15_fc)
-trip of inverter 1 at code 15               158 mV       249 mV       152 mV                   codes (vtrip_c15_mv)
-overhead a cycle at code 15                 33 ns        839 ns       7 ns                     codes (overhead15_ns)
-code changes 0, 15, 0, 15, 0                0 errors     0 errors     0 errors     0           step (pulse_errors)
+good spikes in 20 us at code 8              11           4            12           at least 5  function (good_spikes)
+first pulse after power-up, code 15         0.91 us      1.29 us      0.92 us      at most 50  startup (first_spike_us)
+static trip of inverter 1                   112 mV       172 mV       148 mV                   codes (vtrip_static_mv)
+trip of inverter 1 at code 1                116 mV       180 mV       148 mV                   codes (vtrip_c1_mv)
+trip of inverter 1 at code 15               157 mV       251 mV       153 mV                   codes (vtrip_c15_mv)
+lowest mem at code 15                       -12.5 mV     -6.5 mV      -19.7 mV                 codes (vlow_c15_mv)
+code changes 0, 15, 0, 15, 0                0 errors     2 cycles     0 errors     0           step (pulse_errors,
+                                                         hung                                  code0_cycles)
 ==========================================  ===========  ===========  ===========  ==========  =============================
+
+The charge, capacitance and overhead figures of the codes bench take the DAC current at its
+design gain (code/10 of iref), which the LSB at fast exceeds by about 40 %, so they are printed by
+the bench but not given here.
 
 Energy and power
 ~~~~~~~~~~~~~~~~
@@ -123,21 +163,21 @@ Energy and power
 ===================================================  ========  ======  ==========  =============================
 parameter                                            value     corner  limit       bench
 ===================================================  ========  ======  ==========  =============================
-energy a spike in the neuron domain, code 15         3.79 fJ   tt      at most 12  active (e_spike_fj)
-power of both supplies, code 15                      70.9 nW   tt      at most     active (p_total_nw)
+energy a spike in the neuron domain, code 15         5.04 fJ   tt      at most 12  active (e_spike_fj)
+power of both supplies, code 15                      82.8 nW   tt      at most     active (p_total_nw)
                                                                        150
-  of which the load buffer on vddl                   21.1 nW   tt                  active (p_load_nw)
+  of which the load buffer on vddl                   24.4 nW   tt                  active (p_load_nw)
   of which the 1 nA reference                        0.36 nW   tt                  active (p_ref_nw)
-  of which the IP                                    49.4 nW   tt                  active (p_ip_nw)
-standby of both supplies, code 0                     7.51 nW   fast    at most 5   idle (p_total_nw)
+  of which the IP                                    58.0 nW   tt                  active (p_ip_nw)
+standby of both supplies, code 0                     7.03 nW   fast    at most 5   idle (p_total_nw)
   of which the load buffer on vddl                   4.72 nW   fast                idle (p_load_nw)
   of which the 1 nA reference                        0.43 nW   fast                idle (p_ref_nw)
-  of which the IP                                    2.37 nW   fast                idle (p_ip_nw)
+  of which the IP                                    1.88 nW   fast                idle (p_ip_nw)
 ===================================================  ========  ======  ==========  =============================
 
-Of the IP's 49.4 nW at code 15, 46.5 nW is drawn from vddl (active bench, tt, extracted,
-p_vddl_nw less p_load_nw), mainly by the level shifter. The spike edges at
-tt are 0.73 ns rising and 0.36 ns falling (active bench, edge_rise_ns and edge_fall_ns).
+Of the IP's 58.0 nW at code 15, 53.3 nW is drawn from vddl (active bench, tt, extracted,
+p_vddl_nw less p_load_nw), mainly by the level shifter. The spike edges at tt are 0.64 ns rising
+and 0.31 ns falling (active bench, edge_rise_ns and edge_fall_ns).
 
 .. image:: energy_code.png
 
@@ -147,9 +187,9 @@ over each cycle. At fast and 70 C the leakage of a long code 1 period dominates 
 Supply and mismatch
 ~~~~~~~~~~~~~~~~~~~
 
-The rate at code 8 moves by at most 5.1 % over vddn 0.30 to 0.40 V at tt (supply bench, tt,
-extracted; 515, 509 and 483 kHz at 0.30, 0.35 and 0.40 V), against a limit of 30 %. Over 30
-fixed mismatch seeds the rate at code 8 has a mean of 502 kHz and a sigma over mean of 6.0 %
+The rate at code 8 moves by at most 2.1 % over vddn 0.30 to 0.40 V at tt (supply bench, tt,
+extracted; 591, 603 and 590 kHz at 0.30, 0.35 and 0.40 V), against a limit of 30 %. Over 30
+fixed mismatch seeds the rate at code 8 has a mean of 609 kHz and a sigma over mean of 7.1 %
 (mismatch bench, tt, extracted with mismatch), against a limit of 15 % and a stretch of 8 %.
 
 Rate against code
@@ -157,8 +197,8 @@ Rate against code
 
 .. image:: rate_code.png
 
-The solid lines are the codes bench on the extracted cell at each corner. The dashed lines are
-the model at the same corners (`make model-records`).
+The lines are the codes bench on the extracted cell at each corner. The model records were not
+made again for the present core, so the plot shows the transistors alone.
 
 Model
 -----
@@ -196,27 +236,32 @@ same bench that CI runs).
 ======  ====  ==========  ===========  =======
 corner  code  model       transistors  error
 ======  ====  ==========  ===========  =======
-tt      1     74.6 kHz    74.1 kHz     +0.62 %
-tt      8     510.1 kHz   509.6 kHz    +0.11 %
-tt      15    873.0 kHz   866.6 kHz    +0.74 %
-slow    1     49.3 kHz    50.8 kHz     -2.92 %
-slow    8     232.5 kHz   237.4 kHz    -2.07 %
-slow    15    334.9 kHz   328.8 kHz    +1.86 %
-fast    1     62.6 kHz    62.3 kHz     +0.54 %
-fast    8     590.2 kHz   585.2 kHz    +0.86 %
-fast    15    1112.3 kHz  1106.3 kHz   +0.55 %
+tt      1     87.6 kHz    87.0 kHz     +0.68 %
+tt      8     611.9 kHz   603.4 kHz    +1.41 %
+tt      15    1029.5 kHz  1020.4 kHz   +0.89 %
+slow    1     57.1 kHz    58.9 kHz     -3.02 %
+slow    8     273.0 kHz   282.9 kHz    -3.50 %
+slow    15    399.0 kHz   396.3 kHz    +0.66 %
+fast    1     82.7 kHz    82.3 kHz     +0.48 %
+fast    8     648.3 kHz   637.5 kHz    +1.69 %
+fast    15    1206.1 kHz  1198.6 kHz   +0.62 %
 ======  ====  ==========  ===========  =======
 
-The worst error is 2.92 % at slow and code 1, against the limit of 10 %. The fitted terms at tt are
-C_mem 9.5 fF, C_f 2.7 fF, V_m 116 mV, t_d 260 ns and a unit of 104 pA at mem 0.1 V.
+The worst error is 3.50 % at slow and code 8, against the limit of 10 %. The fitted terms at tt
+are C_mem 9.2 fF, C_f 2.7 fF, V_m 116 mV, t_d 248 ns and a unit of 104 pA at mem 0.1 V. The
+overhead is what remains of each core run's cycle after the model's ramp, and it reads -25 ns at
+15 units, so the model's agreement at codes 1 and 15 is partly by construction; the design
+review's case R24 covers it.
 
 Temperature and supply
 ~~~~~~~~~~~~~~~~~~~~~~
 
 .. image:: rate_conditions.png
 
-The records are the model fitted again at each condition on the tt extracted cell
-(`make model-records`). Where a transistor run checks a record it is named, with its figure.
+The records are the model fitted again at each condition on the tt extracted cell of the
+previous revision of the core (`make model-records`), which was not run again on the present core;
+the transistor figures that check them are of that revision too. Where a transistor run checks a
+record it is named, with its figure.
 
 =====  ======  =========  =========  ==========  ==============================================
 temp   vddn    code 1     code 8     code 15     transistor run that checks it
@@ -237,8 +282,9 @@ same records.
 Mismatch
 ~~~~~~~~
 
-The spreads come from 30 fixed seeds of block runs on the tt extracted cell with the kit's
-mismatch models (`make model-records`). The DAC current is taken at mem 50 mV and the trip of
+The spreads come from 30 fixed seeds of block runs on the tt extracted cell of the previous
+revision of the core with the kit's mismatch models (`make model-records`, not run again on the
+present core). The DAC current is taken at mem 50 mV and the trip of
 inverter 1 from a DC sweep of mem with out held low.
 
 ====  =====================  ==================  ==================  ===========================================
@@ -247,7 +293,7 @@ code  sigma of DAC current   sigma of the trip   sigma over mean of  run that ch
 ====  =====================  ==================  ==================  ===========================================
 1     13.3 %                 8.3 mV              13.6 %              none at tt
 8     5.4 %                  8.3 mV              6.8 %               mismatch bench, tt, 30 seeds, extracted
-                                                                     with mismatch: 6.0 %
+                                                                     with mismatch: 6.0 % (previous core)
 15    4.5 %                  8.3 mV              6.1 %               none
 ====  =====================  ==================  ==================  ===========================================
 
@@ -259,11 +305,23 @@ Layout
 
 .. image:: capspyk_layout.png
 
-The cell is 25.6 x 17.9 um (457 um2) with 67 fF of wiring capacitance in all, 2.70 fF of it at
-mem (`signoff run signoff/capspyk_layout.toml`, capspyk.area_um2 and capspyk.wiring_fF). It is
-DRC clean and matches its schematic. The DAC is a common-centroid array of 0.3 x 0.95 um units
-with a ring of dummies. The pins are labels on metal 1 (supplies and weights), metal 2 (iref)
-and metal 3 (spike, at the east edge).
+The cell is 26.8 x 16.9 um (453 um2, layout configuration, capspyk.area_um2). The core abuts the
+DAC's dummy column, so that mem runs from the DAC's output drains to inverter 1 and Cf over a
+few microns, and the level shifter follows under the core. The wiring capacitance of the core
+nets (wiring bench of the layout configuration, extracted) is:
+
+=====  =======  =======
+net    wiring   budget
+=====  =======  =======
+mem    2.40 fF  1.2 fF
+outb   1.77 fF  1.0 fF
+out    3.38 fF  1.5 fF
+level  2.77 fF  1.5 fF
+=====  =======  =======
+
+The cell is clean in the kit's DRC deck, whose antenna rules are not run, and matches its
+schematic. The DAC is a common-centroid array of 0.3 x 0.95 um units with a ring of dummies. The
+pins are labels on metal 1 (supplies and weights), metal 2 (iref) and metal 3 (spike).
 
 Rows not met
 ------------
@@ -271,21 +329,21 @@ Rows not met
 ================  ==============================  ==========  ============================================
 row               best figure                     limit       reason
 ================  ==============================  ==========  ============================================
-function          4 good spikes at slow           at least 5  the trip of inverter 1 at ss and 0 C lies
-                  (function bench, extracted)                 near 0.2 V and the drawn wiring adds 2.7 fF
-                                                              at mem, so a slow cycle moves 2.3 fC and
-                                                              spends 0.8 us outside the ramp
-rate15_typ        0.866 MHz at tt (codes bench,   1 to 3 MHz  the wiring at mem, out and outb lowers the
-                  extracted)                                  rate by about a quarter against the
-                                                              schematic's 1.16 MHz
-span              6.46 at slow (codes bench,      at least    same cause as the function row at slow
-                  extracted)                      10
-standby           7.51 nW at fast (idle bench,    at most     out of reach, because the load buffer on
+function          4 good spikes at slow           at least 5  code 8 runs at 283 kHz at slow, and five
+                  (function bench, extracted)                 closed cycles in 20 us need about 300 kHz;
+                                                              the slow cycle spends 1.1 us outside the
+                                                              ramp at code 15
+span              6.72 at slow (codes bench,      at least    the same slow overhead, and code 15 trips
+                  extracted)                      10          70 mV above code 1 at slow
+standby           7.03 nW at fast (idle bench,    at most     out of reach, because the load buffer on
                   extracted)                      5 nW        vddl draws 4.72 nW and the reference
-                                                              0.43 nW before the IP draws 2.37 nW
+                                                              0.43 nW before the IP draws 1.88 nW
+step rows         a change to 0 just as out       0           at slow the footer release lets the
+                  rises hangs the cycle at slow               forward-biased wells lift foot, and the
+                  (step bench, extracted)                     level shifter's input stalls
 ================  ==============================  ==========  ============================================
 
-Three attempts are recorded for each in the design notes. The crossings outside the locked corners
-that miss are listed in `signoff/pending`: both ss crossings miss the span, code 1 at fast with 30
-seeds reads 17.4 % sigma over mean with one seed near 15 kHz, and code 0 at sf and fs parks less
-than 100 mV from the trip with no cycle (`make crossings`, extracted).
+The attempts for each are recorded in the design notes. The crossings outside the locked corners
+are listed in `signoff/pending` with figures of the previous drawing, except code 1 at fast with
+30 seeds, which was run on the schematic of the present core with the budget wiring lumped
+(12.7 % sigma over mean, lowest seed at 0.79 of the mean).

@@ -74,25 +74,23 @@ Variants
 
 Each row is one change to the core, run in the same exploration deck with the budget wiring.
 
-==================================================================  ========  ========  =====================
-variant                                                             tt, c15   slow, c15 result
-==================================================================  ========  ========  =====================
-regeneration gated by out instead of o1 (previous wiring)           787 kHz             kept o1
-regeneration inverter with an nMOS of 0.15 x 0.13 um                1020 kHz  940 kHz   o1 never fell at slow,
-                                                                                        the neuron fired at
-                                                                                        mem 21 mV
-regeneration inverter with an nMOS of 0.15 x 0.25 um (kept)         1015 kHz  421 kHz
-xmpb 0.6 um wide                                                    973 kHz   437 kHz   tt lost
-xmn2 0.3 um wide                                                    1006 kHz            tt lost
-xmp2 0.3 um wide                                                    1025 kHz  390 kHz   slow lost
-xmp1 with its well on vddl (lower static trip)                      1068 kHz  419 kHz   span 8.2 at tt
-xmn3 0.15 um wide                                                   1034 kHz  415 kHz   within 1 %
-dummy on reset1 of 0.6 um instead of 0.3 um                         1082 kHz            span 9.1 at tt
-xmn1 0.15 x 0.5 um                                                            400 kHz   slow lost
-keeper on reset3 gated by levelb                                    1024 kHz  420 kHz   leakage spread
-                                                                                        doubled at fast
-boost gated from reset1 (kept)                                      1101 kHz  464 kHz
-==================================================================  ========  ========  =====================
+==================================================================  ==========  ==========  ================================
+variant                                                             tt, c15     slow, c15   result
+==================================================================  ==========  ==========  ================================
+regeneration gated by out instead of o1 (previous wiring)           787 kHz                 kept o1
+regeneration inverter with an nMOS of 0.15 x 0.13 um                1020 kHz    940 kHz     o1 never fell at slow, the
+                                                                                            neuron fired at mem 21 mV
+regeneration inverter with an nMOS of 0.15 x 0.25 um (kept)         1015 kHz    421 kHz
+xmpb 0.6 um wide, gate on mem                                       973 kHz     437 kHz     tt lost
+xmn2 0.3 um wide                                                    1006 kHz                tt lost
+xmp2 0.3 um wide                                                    1025 kHz    390 kHz     slow lost
+xmp1 with its well on vddl (lower static trip)                      1068 kHz    419 kHz     span 8.2 at tt
+xmn3 0.15 um wide                                                   1034 kHz    415 kHz     within 1 %
+dummy on reset1 of 0.6 um instead of 0.3 um                         1082 kHz                span 9.1 at tt
+xmn1 0.15 x 0.5 um                                                              400 kHz     slow lost
+keeper on reset3 gated by levelb                                    1024 kHz    420 kHz     leakage spread doubled at fast
+boost gated from reset1 (kept)                                      1101 kHz    464 kHz
+==================================================================  ==========  ==========  ================================
 
 Failures met
 ^^^^^^^^^^^^
@@ -108,8 +106,23 @@ Failures met
 - Time step at the regeneration. Whole-IP runs on the schematic stop with 'timestep too small'
   at node vddn during the fall of outb, where xmnf and the regeneration inverter act, in some runs
   and not in others (5 of 30 seeds at fast and code 1, the supply order bench at tt). Removing
-  xmnf cleared four of four such seeds, and so did 0.3 fF on o1 in one deck. The extracted netlist
-  carries wiring on o1 and latch.
+  xmnf cleared four of four such seeds, and so did 0.3 fF on o1 in one deck. On the extracted
+  netlist the same stops hit the codes bench at tt and fast, one mismatch seed and one core run
+  of the model bench. A truncation error tolerance of 1 instead of 7 (trtol) cleared every one of
+  them that was tried again, so the benches now run with it.
+- Code change to 0 as out rises, at slow. When the code falls to 0 within about 0.1 us after out
+  rises, the footer stacks release foot, and the forward-biased source junctions of the pMOS in
+  the foot well lift it to about 0.13 V within the level shifter's delay (step bench, slow,
+  extracted; exploration deck of the schematic with the drawn wiring lumped). The level shifter's
+  input, sourced from foot, then stalls, and out stays partly up with no pulse. xmnk, gated at
+  0.30 V, carries about 0.1 nA at slow and cannot hold foot. A keeper on foot gated by level
+  (0.15 x 0.13 um) let the level shifter finish 1.0 to 1.7 us after the edge and the cycle end
+  with its reset in the same exploration deck. It needs a new device in the drawing and was not
+  drawn in this revision, so the step rows stay listed at slow.
+- Boost width. With the boost's gate on reset1, a 0.6 um boost no longer loads mem. In the
+  exploration deck with the drawn wiring lumped it raised code 8 at slow from 271 to 287 kHz and
+  left code 15 at tt unchanged, which would bring the function row at slow within reach. The wider
+  device broke two spacing rules (M1.b, M2.b) in the drawing and was not kept.
 
 Revised core
 ~~~~~~~~~~~~
@@ -404,7 +417,8 @@ attempt                                                    total     IP's own
 2: wells on foot, lifted to vddn at code 0                 8.84 nW   3.66 nW
 3: as 2, with inverter 1, inverter 3 and the level         5.82 nW   0.65 nW
    shifter's out input sourced from foot
-present: as 3, foot lifted to vddl, out clamp at code 0    7.56 nW   2.39 nW
+as 3, foot lifted to vddl, out clamp at code 0             7.56 nW   2.39 nW
+present: foot lifted by the off current of xmql            7.03 nW   1.88 nW
 =========================================================  ========  ==========
 
 In attempt 2 the forward-biased wells stop leaking at code 0, but the L 1 um nMOS of inverter 1
@@ -413,7 +427,9 @@ puts their sources on foot as well, so at code 0 they have no voltage across the
 minimum nMOS in series on each weight bit and the series pMOS that lift foot leak about 0.1 nA
 together. The neuron cannot fire at code 0 then, because inverter 1 has no pull-down. The present
 circuit lifts foot to vddl instead, for a clean cut-off during a cycle (section Cut-off during a
-cycle), and gives back 1.7 nW of attempt 3. Three footer devices in series per bit instead of two
+cycle), and gives back 1.7 nW of attempt 3. The present core lifts foot only by the off current of
+xmql, which gives back 0.5 nW of it (idle bench, fast, extracted; the row above it is the
+schematic). Three footer devices in series per bit instead of two
 are the next step to win it back.
 
 Search for a lower charge per cycle

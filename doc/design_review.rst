@@ -3,8 +3,10 @@ Design review
 
 The plan was read against the specification and the locked limits, and each fault below was worked
 as a concrete case. The table keeps the failing case, its severity, the fix, and the test or run
-that covers it. Cases R1 to R7, S1 and S2 came from the review of the first plan, and R8 to R19
-from the review of the first whole circuit and of the revised plan. Every case is closed by a fix
+that covers it. Cases R1 to R7, S1 and S2 came from the review of the first plan, R8 to R19
+from the review of the first whole circuit and of the revised plan, and R20 to R37 from the review of the
+first drawing and of the plan revised after it. R24 to R28, R30 and R34 concern the model and the
+measurements and are not answered in this revision. Every case is closed by a fix
 with a covering test or run, or stays listed in `signoff/pending` with its best figure and reason.
 
 .. list-table::
@@ -53,8 +55,9 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - medium
      - Three minimum devices in series, in series with MN3, which is off while out is low. The
        revised core's hold path bypasses MN3 during the ramp, so the stack alone sets the leakage.
-       Code 1 at fast with 30 seeds reads 17.4 % sigma over mean, one seed at about a quarter of
-       the mean rate, and the case is listed.
+       Code 1 at fast with 30 seeds read 17.4 % sigma over mean on the first drawing, one seed at
+       about a quarter of the mean rate; R23 gives the figures of the present core, and the case
+       is listed.
      - make crossings (mismatch_fast_code1; design notes, section Crossings); signoff/pending
    * - R6
      - A saturated reference diode at fast and 50 mV of iref compliance at slow cannot both hold.
@@ -179,3 +182,98 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - The buffer runs from vddl through its own 0 V ammeter, and the idle and active benches
        print its share.
      - idle and active benches (p_load_nw, p_ip_nw)
+   * - R20
+     - Code 15 at slow on the first drawing: 1.50 of 3.04 us lies outside the ramp. The hold waited
+       0.43 us after out had fallen, only for level, and mem overshot to 249 mV against about
+       190 mV at code 1.
+     - high
+     - Interlock on levelb in the pull-down of inverter 1, hold released from a copy of out made
+       from outn, regeneration within inverter 1, and the recovery boost gated from reset1. The
+       slow overhead at code 15 fell to 1.09 us, still above the 0.4 us budget, and code 15 still
+       trips 71 mV above code 1 at slow (codes bench, slow, extracted). Span and function at
+       slow stay listed.
+     - codes bench (overhead_before_c15_us, overhead_after_c15_us, vtrip_c1_mv, vtrip_c15_mv,
+       vtrip_static_mv); span and function rows at slow; design notes, section Interlocked core
+   * - R21
+     - Code 15 at tt: 2.70 fF of wiring at mem took the rate from 1.16 to 0.866 MHz.
+     - high
+     - The IP was redrawn with the core against the DAC's dummy column. mem carries 2.40 fF, outb
+       1.77, out 3.38 and level 2.77 fF, against budgets of 1.2, 1.0, 1.5 and 1.5 fF, which the
+       arrangement cannot reach (design notes, section Compact drawing). With the revised core,
+       code 15 runs at 1.02 MHz at tt.
+     - wiring bench of the layout configuration; rate15_typ (codes bench, tt, extracted)
+   * - R22
+     - Code 15 at tt: the ramp started 16 mV below vss, because the level-gated switches on mem
+       left their channel charge there.
+     - medium
+     - No level-gated device is on mem. The lowest mem at code 15 is -12.5 mV at tt (codes bench,
+       vlow_c15_mv, extracted), most of it the kick of out's fall before the hold has returned it,
+       so the 5 mV budget is still missed.
+     - codes bench (vlow_c15_mv at every corner)
+   * - R23
+     - Code 1 at fast: the node between the hold switch and the stack was kicked 70 mV below vss
+       by each fall of level, and the switch on mem then leaked a third of the LSB.
+     - high
+     - The hold device's gate is at vddn levels, and a levelb-gated dummy gives back the charge at
+       the stack's top node. Code 1 at fast with 30 seeds gives 12.7 % sigma over mean over the
+       25 seeds that ran, lowest seed at 0.79 of the mean (schematic with the budget wiring,
+       lumped). The DAC alone gives 10.7 %, so the 10 % budget is out of reach, and the case stays
+       listed.
+     - crossing_mismatch_fast_code1 in signoff/pending; design notes, section Interlocked core
+   * - R29
+     - Code 0 at fast: the IP's own standby was 2.37 nW, of which the footer stacks with vddl
+       across them took about 1.7 nW.
+     - low
+     - Foot is now lifted only by the off current of xmql. The IP's own share is 1.88 nW at fast
+       (idle bench, p_ip_nw, extracted), above the 1 nW budget. The case stays open, and the
+       standby row stays out of reach with the load counted.
+     - idle bench at fast (standby, p_ip_nw)
+   * - R31
+     - The slow overhead budget of 0.6 us could not close the span once the drawing is compact.
+     - high
+     - The lumped-wiring check was run before the redraw: with the budget wiring the span at slow
+       is 7.0 to 7.3 (design notes, section Lumped-wiring check), so the span row takes the route
+       of recorded attempts.
+     - span row; design notes, sections Lumped-wiring check and Variants
+   * - R32
+     - Releasing the hold early could merge pulses in the start-up burst, where a ramp lasts about
+       5 ns against 15 to 25 ns for level to fall.
+     - high
+     - The interlock on levelb keeps out from rising until level has fallen, so a ramp shorter
+       than the fall of level waits. Every cycle from power-up gives one pulse at every corner
+       (startup bench, extracted; first pulse 1.29 us at slow).
+     - startup bench at tt, slow and fast; step bench
+   * - R33
+     - Code 15 at tt: the charge budget did not close, and new devices on mem were not budgeted.
+     - high
+     - The boost pMOS moved off mem (0.53 fF), the regeneration devices sit on outb, and the codes
+       bench prints C_mem, the static trip and the trips at codes 1 and 15. C_mem is 8.5 fF and
+       the charge 1.44 fC at code 15 and tt (codes bench, extracted, with the DAC current at its
+       design gain), against 8 fF and 1.15 fC, and code 15 trips 41 mV above code 1 at tt.
+     - rate15_typ; codes bench (cmem_c15_ff, q_c15_fc, vtrip_static_mv)
+   * - R35
+     - The rate window reached beyond the power row, and the work order beyond three hours.
+     - medium
+     - Rate budget 1.1 to 1.5 MHz at tt. Power at code 15 is 82.8 nW at tt (active bench,
+       extracted).
+     - power row (active bench)
+   * - R36
+     - A code change to 0 between out rising and spike rising dropped that spike's pulse and left
+       mem near 0.3 V.
+     - medium
+     - Foot is lifted only by the off current of xmql, and xmnk holds it down while out is high.
+       The step bench places a falling edge between out rising and spike rising at every corner.
+       At tt and fast the pulse follows and mem ends reset. At slow the forward-biased wells lift
+       foot to about 0.13 V once the footers release it, the level shifter's input stalls, and out
+       stays up with no pulse; a keeper on foot gated by level cleared it in the lumped-wiring deck
+       and was not drawn in time.
+     - step bench at every corner (caught_edges, edge_after_out_ns, code0_mem_mv); step rows in
+       signoff/pending
+   * - R37
+     - With vddn absent, level rose on the mirror's leakage and spike went high after about 100 us
+       at tt.
+     - high
+     - An off nMOS of twice the level shifter's out input (xmn7) holds level low. With vddl up and
+       vddn held at 0 for 500 us, spike stays below 0.001 % of vddl at every corner, and the
+       vddl current is 8.99 nA at fast (order bench, extracted).
+     - order bench (order_absent and order_pulses rows)

@@ -6,9 +6,10 @@ neuron in its own 0.30 to 0.40 V domain. A Wilson current-mirror level shifter h
 the 1.2 V logic of the accelerator as one full-swing pulse. The membrane has no capacitor of its
 own: it is the input of the threshold inverter, and one small MIM capacitor from the core output
 back to the membrane gives the positive feedback. The reset current is set by the reset nMOS
-against the pull-up of the second inverter. A hold path keeps the membrane at vss through the
-downward kick of the feedback capacitor until the level shifter has finished its pulse, and at
-code 0 the weight bits cut the neuron off. Every device is sg13_lv.
+against the pull-up of the second inverter. An interlock on the level shifter keeps the neuron
+from firing again before its pulse has ended, a hold keeps the membrane at vss through the
+downward kick of the feedback capacitor until out has fallen, and at code 0 the weight bits cut
+the neuron off once any cycle under way has finished. Every device is sg13_lv.
 
 ```
             vddn                                                       vddl          |  accelerator
@@ -16,7 +17,8 @@ code 0 the weight bits cut the neuron off. Every device is sg13_lv.
  w[3:0] -->| capspyk_dac |------->| capspyk_core         |------------>| capspyk_ls |-+--> spike --> sg13g2_buf_1
       |    +-------------+        | inv1, inv2, inv3, Cf |    foot     |            | |
       |                           | reset, hold, boost   |------------>|            | |
-      +-------------------------->| code 0 cut-off       |<-- level ---+------------+ |
+      +-------------------------->| code 0 cut-off       |<-- level, --+------------+ |
+                                  |                      |    levelb                  |
                                   +----------------------+                            |
 ```
 
@@ -31,42 +33,47 @@ configurations, and every row that is not met stands in `signoff/pending`.
 
 | row | figure | limit | bench | corner | view | status |
 |---|---|---|---|---|---|---|
-| function_typ | 9 good spikes | at least 5 | function | tt | extracted | met |
-| function | 4 good spikes | at least 5 | function | slow (tt 9, fast 11) | extracted | not met |
-| regular | 2.89 % | at most 5 % | codes | slow, worst | extracted | met |
+| function_typ | 11 good spikes | at least 5 | function | tt | extracted | met |
+| function | 4 good spikes | at least 5 | function | slow (tt 11, fast 12) | extracted | not met |
+| regular | 2.87 % | at most 5 % | codes | slow, worst | extracted | met |
 | one_pulse | 0 pulse errors | 0 | codes | every corner | extracted | met |
-| pulse_high | 100.1 % of vddl | at least 90 % | codes | slow, worst | extracted | met |
+| pulse_high | 100.2 % of vddl | at least 90 % | codes | slow, worst | extracted | met |
 | pulse_low | below 0.001 % of vddl | at most 10 % | codes | every corner | extracted | met |
-| rate15_typ | 0.866 MHz | 1 to 3 MHz | codes | tt | extracted | not met |
-| rate15 | 0.328 to 1.106 MHz | 0.3 to 6 MHz | codes | slow to fast | extracted | met |
-| rises | 3.52 % | at least 1 % | codes | slow, worst | extracted | met |
-| span | 6.46 | at least 10 | codes | slow (tt 11.7, fast 17.8) | extracted | not met |
+| rate15_typ | 1.020 MHz | 1 to 3 MHz | codes | tt | extracted | met |
+| rate15 | 0.396 to 1.198 MHz | 0.3 to 6 MHz | codes | slow to fast | extracted | met |
+| rises | 3.45 % | at least 1 % | codes | slow, worst | extracted | met |
+| span | 6.72 | at least 10 | codes | slow (tt 11.7, fast 14.6) | extracted | not met |
 | code0 | 0 % | at most 5 % | codes | every corner | extracted | met |
-| energy | 3.79 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | extracted | met |
-| standby | 7.51 nW (IP's own 2.37 nW) | at most 5 nW | idle | fast | extracted | not met, out of reach |
-| power | 70.9 nW (load buffer 21.1 nW) | at most 150 nW | active | tt | extracted | met |
-| mismatch | 6.01 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | extracted with mismatch | met |
-| supply | 5.10 % | at most 30 % | supply | tt | extracted | met |
+| energy | 5.04 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | extracted | met |
+| standby | 7.03 nW (IP's own 1.88 nW) | at most 5 nW | idle | fast | extracted | not met, out of reach |
+| power | 82.8 nW (load buffer 24.4 nW) | at most 150 nW | active | tt | extracted | met |
+| mismatch | 7.09 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | extracted with mismatch | met |
+| supply | 2.12 % | at most 30 % | supply | tt | extracted | met |
 | startup | 1.29 us | at most 50 us | startup | slow, worst | extracted | met |
-| model | 2.92 % | at most 10 % | model (codes 1, 8, 15) | slow, worst (tt 0.74 %, fast 0.86 %) | model fitted on the extracted cell, against the extracted cell | met |
-| step_pulses (own) | 0 pulse errors | 0 | step | every corner | extracted | met |
-| step_code0 (own) | 0 cycles | 0 | step | every corner | extracted | met |
-| rate15 (layout configuration) | 0.328 to 1.105 MHz | 0.3 to 6 MHz | layout_rate | slow to fast | extracted | met |
-| core_cycles (block configuration) | 10 to 22 cycles | at least 8 | core | every corner | schematic blocks | met |
+| model | 3.50 % | at most 10 % | model (codes 1, 8, 15) | slow, worst (tt 1.41 %, fast 1.69 %) | model fitted on the extracted cell, against the extracted cell | met |
+| step_pulses (own) | 0 pulse errors at tt and fast; at slow a change to 0 just as out rises leaves out up with no pulse | 0 | step | every corner | extracted | not met at slow |
+| step_code0 (own) | 0 cycles at tt and fast; 2 at slow (the same case) | 0 | step | every corner | extracted | not met at slow |
+| order_absent (own) | 0.66 % of vddl | at most 10 % | order | slow, worst | extracted | met |
+| order_pulses (own) | 0 pulse errors | 0 | order | every corner | extracted | met |
+| rate15 (layout configuration) | 0.396 to 1.198 MHz | 0.3 to 6 MHz | layout_rate | slow to fast | extracted | met |
+| wiring (layout configuration, stretch) | mem 2.40, outb 1.77, out 3.38, level 2.77 fF | 1.2, 1.0, 1.5, 1.5 fF | wiring | | extracted | not met, printed only |
+| core_cycles (block configuration) | 12 to 26 cycles | at least 8 | core | every corner | schematic blocks | met |
 
 The standby row counts the load buffer, which runs from vddl. The buffer alone draws 4.72 nW at
-fast (idle bench, p_load_nw, fast, extracted) and the 1 nA reference current 0.43 nW at 0.40 V, so the 5 nW limit
-cannot be met with this load. The reasons for the other open rows are in `doc/design_notes.rst`.
+fast (idle bench, p_load_nw, fast, extracted) and the 1 nA reference current 0.43 nW at 0.40 V, so
+the 5 nW limit cannot be met with this load. The reasons for the other open rows are in
+`doc/design_notes.rst`.
 
 Three planted faults, each a patch in `tests/faults/` that the sign-off applies to a copy, are
-caught in that run. A via missing on the hold gate fails LVS (layout configuration). The reset
-device gated by outb stops the core, which fails the core block row (block configuration). The
-weight bits w0 and w3 crossed at the DAC, in the schematic and the drawing alike so that LVS
-passes, move the model row to 377 to 848 % at the three corners (main configuration).
+caught in that run. A via missing on the gate of the hold device fails LVS (layout
+configuration). The interlock device gated by level instead of levelb stops the core, which fails
+the core block row (block configuration). The weight bits w0 and w3 crossed at the DAC, in the
+schematic and the drawing alike so that LVS passes, move the model row (main configuration,
+MODELFAULT).
 
-The drawn IP is one cell of 457 um2 (25.6 x 17.9 um) with 67 fF of wiring capacitance in all
-(`signoff run signoff/capspyk_layout.toml`, figures capspyk.area_um2 and capspyk.wiring_fF). It is
-DRC clean and matches its schematic. A picture is in `doc/capspyk_layout.png`.
+The drawn IP is one cell of 453 um2 (26.8 x 16.9 um, `signoff run signoff/capspyk_layout.toml`,
+figure capspyk.area_um2). It is DRC clean in the kit's deck, whose antenna rules are not run, and
+matches its schematic. A picture is in `doc/capspyk_layout.png`.
 
 ## Ports
 
@@ -87,9 +94,10 @@ DRC clean and matches its schematic. A picture is in `doc/capspyk_layout.png`.
 | `ip/capspyk_dac.spice`, `ip/capspyk_core.spice`, `ip/capspyk_ls.spice` | the three blocks, hand-written |
 | `layout/capspyk.py` | KLayout script that places the kit's PCells and draws the whole IP (`make layout`) |
 | `layout/plot.py` | draws `doc/capspyk_layout.png` from the GDS |
-| `benches/` | ngspice decks: one per bench of the sign-off, the step bench, block benches (dac, core, ls), the device sweep |
+| `benches/` | ngspice decks: one per bench of the sign-off, the step and supply order benches, block benches (dac, core, ls), the device sweep |
 | `capspyk/measure.py` | turns the waveforms of a bench into its figures |
 | `capspyk/layout_rules.py` | own measurement of LU.b and the wide-metal spacing rules on the GDS |
+| `capspyk/wiring.py` | wiring capacitance of mem, outb, out and level from the extracted netlist |
 | `capspyk/budget.py` | error budget from the device and DAC benches (`doc/error_budget.rst`) |
 | `capspyk/crossings.py` | crossings of the specification's ranges outside the locked corners |
 | `capspyk/model.py` | the rate model, written as the equations of one membrane cycle |
@@ -97,7 +105,7 @@ DRC clean and matches its schematic. A picture is in `doc/capspyk_layout.png`.
 | `capspyk/records.py` | the model's records at 0, 27 and 70 C, 0.30 to 0.40 V and with mismatch (`make model-records`) |
 | `capspyk/plots.py` | the datasheet's plots from the runs and the records (`make plots`) |
 | `signoff/capspyk.toml` | the specification's rows on the drawn IP |
-| `signoff/capspyk_layout.toml` | DRC, LVS and extraction of the drawn IP, with a code 15 row on it alone |
+| `signoff/capspyk_layout.toml` | DRC, LVS and extraction of the drawn IP, with a code 15 row on it alone and the wiring of the core nets |
 | `signoff/capspyk_blocks.toml` | the core and level shifter blocks from `ip/` on their own |
 | `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
 | `doc/` | datasheet with its plots, design review, design notes, error budget, layout picture |
