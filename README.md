@@ -68,8 +68,8 @@ Three planted faults, each a patch in `tests/faults/` that the sign-off applies 
 caught in that run. A via missing on the gate of the hold device fails LVS (layout
 configuration). The interlock device gated by level instead of levelb stops the core, which fails
 the core block row (block configuration). The weight bits w0 and w3 crossed at the DAC, in the
-schematic and the drawing alike so that LVS passes, move the model row (main configuration,
-MODELFAULT).
+schematic and the drawing alike so that LVS passes, move the model row to 385 to 687 % at
+the three corners (main configuration).
 
 The drawn IP is one cell of 453 um2 (26.8 x 16.9 um, `signoff run signoff/capspyk_layout.toml`,
 figure capspyk.area_um2). It is DRC clean in the kit's deck, whose antenna rules are not run, and
@@ -129,9 +129,10 @@ The tests of the measurement, rule, budget, model and plot code:
 `make check` is the test command of CI. It runs the tests, builds the layout from source, measures
 LU.b and the wide-metal rules on it, runs `signoff run` on the three configurations in `signoff/`,
 and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it, and took
-17.4 minutes on a clean clone with 8 cores and an empty HOME. The longest parts are the planted
-model fault (7.4 minutes, the model bench at three corners on a patched copy) and the codes bench
-at slow (7 minutes on one thread). `make budget`
+37 minutes on a clean clone with 8 cores and an empty HOME, over the 30 minutes that CI aims at.
+The longest parts are the codes bench at each corner (16 to 21 minutes on one thread each, with
+the tighter time step that the benches now use) and the planted model fault (15 minutes, the model
+bench at three corners on a patched copy). `make budget`
 prints the error budget, and `make crossings` runs the crossings once, outside CI.
 
 `make model-records` runs the model bench at tt, slow and fast through `signoff sim`, fits the
