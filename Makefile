@@ -5,7 +5,7 @@ GDS := build/layout/capspyk.gds
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: check test signoff pending typical budget crossings model-records plots layout layout-rules
+.PHONY: check test signoff pending typical mismatch-schematic budget crossings model-records plots layout layout-rules
 
 check: test layout layout-rules signoff pending
 
@@ -23,6 +23,9 @@ pending:
 
 typical: layout
 	signoff sim $(CONFIG) function --corner tt -j 1
+
+mismatch-schematic:
+	signoff sim $(CONFIG) mismatch restart --schematic --out build/signoff/schematic
 
 budget:
 	$(PYTHON) -m capspyk.budget

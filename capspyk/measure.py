@@ -34,6 +34,8 @@ TRIP_CODES = (1, 2, 3, 4)
 TRIP_SLOPE_SPREAD = 2.0
 CUTOFF_ALLOWANCE = 2e-6
 CODE15_MIN_CYCLES = 5
+RESTART_LEVEL = 0.8
+RESTART_MIN_CYCLES = 4
 EDGE_TOLERANCE = 20e-9
 ORDER_RUNS = {"vddn_absent": ("vddl",), "vddl_first": ("vddl", "vddn"), "vddn_first": ("vddn", "vddl")}
 ORDER_MIN_CYCLES = 5
@@ -825,6 +827,28 @@ def measure_mismatch(directory):
     return {"rate8_khz": rate(cycles) / 1e3}
 
 
+def measure_restart(directory):
+    # xmnf can pull outb down without the dac from each release of the interlock (levelb rising)
+    # until the next trip, so o1 is judged over that stretch of every cycle
+    wave = read_wave(directory / "wave.txt")
+    time, o1 = wave.time, wave["o1"]
+    cycles = cycle_times(wave)
+    releases = crossings(time, wave["levelb"], wave["vddl"] / 2, rising=True)
+    falls = crossings(time, wave["outb"], RESTART_LEVEL * wave["vddn"], rising=False)
+    if len(cycles) < RESTART_MIN_CYCLES:
+        raise MeasureError(f"{wave.source}: {len(cycles)} membrane cycles in the run, at least {RESTART_MIN_CYCLES} needed")
+    if not releases.size:
+        raise MeasureError(f"{wave.source}: levelb never rises through half of vddl")
+
+    highest = -math.inf
+    for release in releases:
+        later = falls[falls > release]
+        highest = max(highest, peak(time, o1, release, later[0] if later.size else None))
+
+    # the first cycle starts from the operating point, so the rate is taken from the second on
+    return {"rate1_khz": rate(cycles[1:]) / 1e3, "o1_high_mv": highest * 1e3, "cycles": len(cycles)}
+
+
 def measure_supply(directory):
     points = {}
     for path in sorted(directory.glob("wave_v*.txt")):
@@ -1116,6 +1140,7 @@ BENCHES = {
     "active": measure_active,
     "idle": measure_idle,
     "mismatch": measure_mismatch,
+    "restart": measure_restart,
     "supply": measure_supply,
     "startup": measure_startup,
     "step": measure_step,

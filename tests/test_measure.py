@@ -249,6 +249,97 @@ def test_mismatch_rate(tmp_path):
     assert figures["rate8_khz"] == pytest.approx(400, rel=1e-6)
 
 
+# restart bench
+
+RELEASE_DELAY = 300e-9
+
+
+def restart_columns(residuals, period=10e-6, vddn=0.3, vddl=1.08, out_width=100e-9, trip_lead=10e-9):
+    """o1 goes to vddn at each trip and stands at residuals[k] for 50 ns from the rise of levelb
+    after cycle k, then decays to vss over 500 ns."""
+    cycles = [T0 + (0.3 + index) * period for index in range(len(residuals))]
+    columns = train(cycles, cycles[-1] + 0.5 * period, vddn=vddn, vddl=vddl, out_width=out_width,
+                    trip_lead=trip_lead)
+    levelb = [(0.0, vddl)]
+    o1 = [(0.0, 0.0)]
+    for start, residual in zip(cycles, residuals):
+        release = start + out_width + RELEASE_DELAY
+        levelb += trapezoids([start + 30e-9], release - start - 30e-9 - EDGE, EDGE, EDGE, vddl, 0.0)[1:]
+        o1 += [(start - trip_lead, 0.0), (start, vddn), (start + out_width, vddn), (release, residual),
+               (release + 50e-9, residual), (release + 550e-9, 0.0)]
+    time = np.unique(np.concatenate((columns["time"], [t for t, _ in levelb + o1])))
+    time = time[time <= columns["time"][-1]]
+    merged = {name: np.interp(time, columns["time"], values) for name, values in columns.items() if name != "time"}
+    merged["levelb"] = np.interp(time, *zip(*levelb))
+    merged["o1"] = np.interp(time, *zip(*o1))
+    merged["time"] = time
+    return merged
+
+
+def restart_dir(directory, residuals, **options):
+    write_wave(directory / "wave.txt", restart_columns(residuals, **options),
+               ["time", "out", "outb", "o1", "levelb", "vddn", "vddl"])
+    return directory
+
+
+def test_restart_rate_and_o1(tmp_path):
+    figures = run("restart", restart_dir(tmp_path, [0.0, 0.004, 0.02, 0.0, 0.01]))
+    assert figures["rate1_khz"] == pytest.approx(100, rel=1e-6)
+    assert figures["o1_high_mv"] == pytest.approx(20, rel=1e-6)
+    assert figures["cycles"] == 5
+
+
+@pytest.mark.parametrize("residuals", [[0.012, 0.0, 0.003, 0.0], [0.0, 0.003, 0.0, 0.012]])
+def test_restart_highest_o1_in_either_order(tmp_path, residuals):
+    assert run("restart", restart_dir(tmp_path, residuals))["o1_high_mv"] == pytest.approx(12, rel=1e-6)
+
+
+def test_restart_o1_during_the_pulse_is_not_counted(tmp_path):
+    # o1 stands at vddn through every trip and pulse, before the interlock releases
+    figures = run("restart", restart_dir(tmp_path, [0.0] * 5, period=5e-6))
+    assert figures["o1_high_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["rate1_khz"] == pytest.approx(200, rel=1e-6)
+
+
+def test_restart_o1_left_high_until_the_next_trip(tmp_path):
+    columns = restart_columns([0.0] * 5)
+    # o1 held at 0.22 V from the second release to the end of the run, as in a seed that fires
+    # without the dac
+    second = T0 + 1.3 * 10e-6 + 100e-9 + RELEASE_DELAY
+    columns["o1"] = np.where(columns["time"] >= second, np.maximum(columns["o1"], 0.22), columns["o1"])
+    write_wave(tmp_path / "wave.txt", columns)
+    assert run("restart", tmp_path)["o1_high_mv"] == pytest.approx(220, rel=1e-6)
+
+
+def test_restart_needs_four_cycles(tmp_path):
+    with pytest.raises(MeasureError, match="3 membrane cycles in the run, at least 4 needed"):
+        run("restart", restart_dir(tmp_path, [0.0] * 3))
+
+
+def test_restart_needs_a_release(tmp_path):
+    columns = restart_columns([0.0] * 5)
+    columns["levelb"] = np.zeros_like(columns["time"])
+    write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(MeasureError, match="levelb never rises"):
+        run("restart", tmp_path)
+
+
+def test_restart_needs_o1(tmp_path):
+    columns = restart_columns([0.0] * 5)
+    del columns["o1"]
+    write_wave(tmp_path / "wave.txt", columns)
+    with pytest.raises(MeasureError, match="no column 'o1'"):
+        run("restart", tmp_path)
+
+
+def test_restart_missing_and_garbled_wave(tmp_path):
+    with pytest.raises(MeasureError, match=r"wave\.txt: missing file"):
+        run("restart", tmp_path)
+    shutil.copy(CASES / "garbled_wave.txt", tmp_path / "wave.txt")
+    with pytest.raises(MeasureError, match=r":3: garbled line"):
+        run("restart", tmp_path)
+
+
 # pulses at spike
 
 def test_pulse_errors_counted_per_cycle(tmp_path):
