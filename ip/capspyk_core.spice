@@ -10,15 +10,15 @@ xmp1 outb mem vddn vddn sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd
 xmni latch levelb foot vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ gate at vddl levels, a strong switch at every corner
 
 * regeneration
-xmna o1 outb vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak against xmpa, so o1 rises early in the fall of outb
+xmna o1 outb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak against xmpa, so o1 rises early in the fall of outb, yet five times l=0.25u at slow, so o1 is back at vss before levelb rises
 xmpa o1 outb vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmnf outb o1 latch vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ off while outb is high, so the static trip stays; cut with xmn1 during the reset
 
 * recovery boost
 * while level is high, this wider pmos lifts outb as the reset stack pulls reset1 down, in a
 * fraction of the time that xmp1 alone would take at slow. Its gate sits on reset1 rather than
-* on mem, where it was 0.5 fF of the membrane; xmk holds mem on the stack until out has fallen,
-* so an early rise of outb cannot cut the reset short.
+* on mem, where it was 0.5 fF of the membrane; xmk holds mem on the stack until level has
+* fallen, so an early rise of outb cannot cut the reset short.
 xmpb boost reset1 vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ forward foot bias, 3.5 na at slow with reset1 at vss
 xmnb boost level outb vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
@@ -30,9 +30,11 @@ xmp2 out outb vddn foot sg13_lv_pmos w=0.6u l=0.25u ng=1 ad=0.204p as=0.204p pd=
 xmn4 outn out foot vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ outn rises only after out has fallen
 xmp4 outn out vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* hold drive, a delayed copy of out
-xmn6 hold outn vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-xmp6 hold outn vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ hold must be up before out falls
+* hold drive, level at vddn levels
+* hold follows levelb, so it is up early in every reset however short the pulse on out, and
+* falls only once the stack is off
+xmn6 hold levelb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmp6 hold levelb vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * code 0 clamp
 xmnz out foot vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ foot near vddl at code 0, holds out low against xmp2
@@ -41,10 +43,10 @@ xmnz out foot vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98
 xcf mem out cap_cmim w=1.15u l=1.15u  $ smallest legal mim (1.32 um2, 2.2 ff)
 
 * reset and hold
-* xmn3 resets mem while out is high. xmk keeps mem on the stack until hold falls, after out has
-* fallen, so the downward kick of cf is returned. neither gate is at vddl levels, so the channel
-* charge left on mem at release is small. the stack's top node tracks mem during the ramp, and
-* the stack alone sets the leakage out of mem.
+* xmn3 resets mem while out is high. xmk keeps mem on the stack until hold falls, after level
+* has fallen, so the downward kick of cf is returned. neither gate is at vddl levels, so the
+* channel charge left on mem at release is small. the stack's top node tracks mem during the
+* ramp, and the stack alone sets the leakage out of mem.
 xmn3 mem out reset1 vss sg13_lv_nmos w=0.3u l=1u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u  $ 32 na at slow
 xmk mem hold reset1 vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ 9 na at slow returns the kick; shorter injects less at release
 xms1 reset1 level reset2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ three minimum devices, lowest off current at fast

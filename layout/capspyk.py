@@ -382,7 +382,7 @@ def draw_bits(sheet, west, top, collectors, ring_y, rails):
 # neuron core sizes, width and length in um as in the schematic
 CORE = {
     "xmn1": (0.15, 1.0), "xmp1": (0.15, 0.13), "xmni": (0.15, 0.13),
-    "xmna": (0.15, 0.25), "xmpa": (0.3, 0.25), "xmnf": (0.15, 1.0),
+    "xmna": (0.15, 0.5), "xmpa": (0.3, 0.25), "xmnf": (0.15, 1.0),
     "xmpb": (0.3, 0.25), "xmnb": (0.15, 0.13),
     "xmn2": (0.15, 1.0), "xmp2": (0.6, 0.25),
     "xmn4": (0.15, 1.0), "xmp4": (0.3, 0.25),
@@ -441,12 +441,17 @@ def draw_core(sheet, dac):
     bar_y = well_bottom + 0.04
     row = Strip(sheet, "nmos", mpb.left.x - 0.15, n_line)
     mnb = row.add(size["xmnb"])
-    n = {name: row.add(size[name], space=0.3 if name == "xmna" else None) for name in ("xmna", "xmn2", "xmnz", "xmnk")}
+    n = {name: row.add(size[name], space=0.21 if name == "xmna" else None) for name in ("xmna", "xmn2", "xmnz", "xmnk")}
     shifter_input = row.add(SHIFTER["xmn1"])
     n["xmn4"] = row.add(size["xmn4"], space=0.21)
     n["xmn6"] = row.add(size["xmn6"], space=0.3)
     p = {"xmpa": Strip(sheet, "pmos", n["xmna"].gate_x - 0.34 - size["xmpa"][1] / 2, p_line).add(size["xmpa"])}
-    p["xmp2"] = Strip(sheet, "pmos", p["xmpa"].activ.right + 0.21, p_line).add(size["xmp2"])
+
+    # xmp2 stands over the out contact of xmn2. Its pSD is joined to that of xmpa, because the gap
+    # between the two would fall just short of the pSD space.
+    p["xmp2"] = Strip(sheet, "pmos", n["xmn2"].right.x + 0.15 - sheet.length("pmos", size["xmp2"]), p_line).add(size["xmp2"])
+    sheet.box("psd", p["xmpa"].activ.right, p_line - 0.45, p["xmp2"].activ.left, p_line + 0.45)
+
     p["xmp4"] = Strip(sheet, "pmos", n["xmn4"].gate_x - 0.34 - size["xmp4"][1] / 2, p_line).add(size["xmp4"])
     p["xmp6"] = Strip(sheet, "pmos", n["xmn6"].gate_x - 0.34 - size["xmp6"][1] / 2, p_line).add(size["xmp6"])
     well_east = max(p["xmp6"].activ.right, n["xmn6"].activ.right) + 0.31
@@ -457,14 +462,17 @@ def draw_core(sheet, dac):
     sheet.tie("ntap1", tie.x - 0.5, tie.y - 0.5)
     sheet.box("nwell", tie.x - 0.74, well_bottom, well_east, tie.y + 0.74)
 
-    def bar(devices, pad_x):
-        """Joins the gates of devices on the well edge and contacts the bar at pad_x."""
+    def bar(devices, pad_x=None):
+        """Joins the gates of devices on the well edge and contacts the bar at pad_x, if given."""
         for device in devices:
             end = device.poly.bottom if device.poly.bottom > bar_y else device.poly.top
             half = min(device.l, 0.3) / 2 if abs(end - bar_y) > 0.245 else device.l / 2
             sheet.box("poly", device.gate_x - half, bar_y, device.gate_x + half, end)
         left = min(device.gate_x - min(device.l, 0.3) / 2 for device in devices)
         right = max(device.gate_x + min(device.l, 0.3) / 2 for device in devices)
+        if pad_x is None:
+            sheet.box("poly", left, bar_y - 0.065, right, bar_y + 0.065)
+            return None
         sheet.box("poly", min(left, pad_x - 0.15), bar_y - 0.065, max(right, pad_x + 0.15), bar_y + 0.065)
         sheet.box("poly", pad_x - 0.15, bar_y - 0.15, pad_x + 0.15, bar_y + 0.15)
         sheet.contact(pad_x, bar_y)
@@ -472,7 +480,7 @@ def draw_core(sheet, dac):
 
     outb_pad = bar([p["xmpa"], n["xmna"], p["xmp2"], n["xmn2"]], n["xmna"].gate_x)
     out_pad = bar([n["xmnk"], shifter_input, n["xmn4"], p["xmp4"]], n["xmnk"].gate_x)
-    outn_pad = bar([p["xmp6"], n["xmn6"]], n["xmn6"].gate_x)
+    bar([p["xmp6"], n["xmn6"]])
 
     # gate pads beside the columns
     outb_y = mn1.ends[0].y
@@ -483,6 +491,9 @@ def draw_core(sheet, dac):
     level_pads = [chain[name].gate("left", reach) for name, reach in (("xms1", 0.32), ("xms2", 0.32), ("xms3", 0.47))]
     level_pad = mnb.gate("down", 0.32)
     foot_pad = n["xmnz"].gate("down", 0.32)
+    # The levelb pad of the hold inverter stands 0.2 um east of the gate centre, so that its via
+    # keeps the metal2 space to the hold drain.
+    levelb_east = sheet.lift(n["xmn6"].gate("down", 0.32, shift=0.2))
 
     # reset1 link between the columns
     link_x = column_a + 1.015
@@ -570,7 +581,6 @@ def draw_core(sheet, dac):
 
     # outn and hold
     sheet.wire("metal1", 0.16, p["xmp4"].right, (n["xmn4"].right.x, p["xmp4"].right.y), n["xmn4"].right)
-    sheet.wire("metal1", 0.26, (n["xmn4"].right.x, bar_y), outn_pad)
     hold = p["xmp6"].left
     sheet.via(hold_pad.x, hold_pad.y, "metal1", "metal3")
     sheet.via(hold.x, hold.y)
@@ -603,9 +613,10 @@ def draw_core(sheet, dac):
 
     return {
         "shifter_west": max(dac["well"] + 1.8, column_a + 0.61), "level": level_pad, "level_west": level_west,
-        "levelb_west": db.DPoint(side.x, levelb_y), "ground": ground, "outn": n["xmn4"].right, "foot_tie": tie,
-        "foot_node": foot_node, "foot_b": mni.ends[0], "vss_y": vss_y, "pick": pick, "rail_east": n["xmn6"].right.x,
-        "outb": db.DPoint(column_b, outb_y), "out": out_gate, "mirror": shifter_input.right, "foot_n4": n["xmn4"].left,
+        "levelb_west": db.DPoint(side.x, levelb_y), "levelb_east": levelb_east, "ground": ground, "outn": n["xmn4"].right,
+        "foot_tie": tie, "foot_node": foot_node, "foot_b": mni.ends[0], "vss_y": vss_y, "pick": pick,
+        "rail_east": n["xmn6"].right.x, "outb": db.DPoint(column_b, outb_y), "out": out_gate, "mirror": shifter_input.right,
+        "foot_n4": n["xmn4"].left,
     }
 
 
@@ -722,9 +733,9 @@ def draw_ls(sheet, core):
 
     weights = [device.gate("down", 0.32) for device in chain]
     return {
-        "level": level, "level_pad": level_pad, "levelb": levelb, "outn": outn_pad, "mirror": db.DPoint(low.x, mirror_y),
-        "spike": mp5.left, "foot": mql.right, "weights": weights, "vddl": db.DPoint(tie.x, vddl_y), "east": well[2],
-        "levelb_y": p_line + 0.3,
+        "level": level, "level_pad": level_pad, "levelb": levelb, "levelb_pad": pad, "outn": outn_pad,
+        "mirror": db.DPoint(low.x, mirror_y), "spike": mp5.left, "foot": mql.right, "weights": weights,
+        "vddl": db.DPoint(tie.x, vddl_y), "east": well[2], "levelb_y": p_line + 0.3,
     }
 
 
@@ -766,17 +777,17 @@ def build():
     # vss
     ground = core["ground"]
     sheet.via(ground.x, ground.y, "metal1", "metal4")
-    rise = db.DPoint(core["rail_east"] + 0.35, core["vss_y"])
+    rise = db.DPoint(core["rail_east"] + 0.2, core["vss_y"])
     sheet.via(bits["vss"], rails["vss"], "metal2", "metal4")
-    sheet.via(rise.x, rise.y, "metal1", "metal4", pads=("metal2", "metal3", "metal4"))
+    sheet.via(rise.x, rise.y, "metal1", "metal4")
     sheet.wire("metal4", 0.2, (bits["vss"], rails["vss"]), (rise.x, rails["vss"]), rise)
     sheet.wire("metal4", 0.2, (ground.x, rails["vss"]), ground)
 
     # substrate ties
     for tap, anchor in ((db.DPoint(bits["vss"] + 0.85, rails["vss"] - 0.1), db.DPoint(bits["vss"], rails["vss"])),
-                        (db.DPoint(core["rail_east"] + 0.75, core["vss_y"]), db.DPoint(core["rail_east"], core["vss_y"]))):
+                        (db.DPoint(core["rail_east"], core["vss_y"] - 0.75), db.DPoint(core["rail_east"], core["vss_y"]))):
         sheet.tie("ptap1", tap.x - 0.39, tap.y - 0.39, 0.78, 0.78)
-        sheet.wire("metal1", 0.3, anchor, (tap.x, anchor.y))
+        sheet.wire("metal1", 0.3, anchor, (tap.x, anchor.y), tap)
 
     # foot
     foot_y = rails["foot"]
@@ -808,6 +819,11 @@ def build():
     turn = db.DPoint(end.x, ls["levelb_y"])
     sheet.via(turn.x, turn.y, "metal1", "metal3")
     sheet.wire("metal3", 0.2, start, (turn.x, start.y), turn)
+
+    # The line east to the hold inverter runs at the height of the shifter's levelb pad, clear of
+    # the spike via.
+    hold, line = core["levelb_east"], ls["levelb_pad"].y
+    sheet.wire("metal2", 0.2, turn, (turn.x, line), (hold.x, line), hold)
 
     # outn and mirror
     start, end = core["outn"], ls["outn"]
