@@ -19,8 +19,8 @@ xcore mem level levelb out outb outn weight weight weight weight foot vddn vddl 
 xls out outn foot level levelb spike vddl 0 capspyk_ls
 vweight weight 0 {vddl}
 
-* starting point as in the whole-ip fixture
-.ic v(mem)=0
+* starting point as in the whole-ip fixture, the core held at the bottom of a cycle
+.ic v(mem)=0 v(out)=0 v(outb)={vdd} v(outn)={vdd} v(xcore.o1)=0 v(xcore.hold)=0 v(xcore.reset1)=0
 .option rshunt=1e13 itl1=500 gminsteps=20 srcsteps=20 noopiter
 .nodeset v(out)=0 v(outb)={vdd} v(outn)={vdd} v(level)=0 v(foot)=0 v(spike)=0
 
