@@ -33,7 +33,7 @@ xmp4 outn out vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=
 * hold drive, level at vddn levels
 * hold follows levelb, so it is up early in every reset however short the pulse on out, and
 * falls only once the stack is off
-xmn6 hold levelb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmn6 hold levelb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ minimum, since its gate at vddl leaks through the oxide: 1.1 na at fast for 0.15 x 1 um
 xmp6 hold levelb vddn foot sg13_lv_pmos w=0.3u l=0.25u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * code 0 clamp

@@ -386,7 +386,7 @@ CORE = {
     "xmpb": (0.3, 0.25), "xmnb": (0.15, 0.13),
     "xmn2": (0.15, 1.0), "xmp2": (0.6, 0.25),
     "xmn4": (0.15, 1.0), "xmp4": (0.3, 0.25),
-    "xmn6": (0.15, 1.0), "xmp6": (0.3, 0.25),
+    "xmn6": (0.15, 0.13), "xmp6": (0.3, 0.25),
     "xmnz": (0.15, 1.0),
     "xmn3": (0.3, 1.0), "xmk": (0.15, 0.5),
     "xms1": (0.15, 0.13), "xms2": (0.15, 0.13), "xms3": (0.15, 0.13),
@@ -491,9 +491,10 @@ def draw_core(sheet, dac):
     level_pads = [chain[name].gate("left", reach) for name, reach in (("xms1", 0.32), ("xms2", 0.32), ("xms3", 0.47))]
     level_pad = mnb.gate("down", 0.32)
     foot_pad = n["xmnz"].gate("down", 0.32)
-    # The levelb pad of the hold inverter stands 0.2 um east of the gate centre, so that its via
-    # keeps the metal2 space to the hold drain.
-    levelb_east = sheet.lift(n["xmn6"].gate("down", 0.32, shift=0.2))
+    # the via sits on the levelb pad itself, which keeps its metal1 clear of both contacts of xmn6
+    levelb_east = n["xmn6"].gate("down", 0.31)
+    sheet.box("metal1", levelb_east.x - 0.15, levelb_east.y - 0.155, levelb_east.x + 0.15, levelb_east.y + 0.155)
+    sheet.via(levelb_east.x, levelb_east.y, pads=("metal2",))
 
     # reset1 link between the columns
     link_x = column_a + 1.015
@@ -584,8 +585,9 @@ def draw_core(sheet, dac):
     hold = p["xmp6"].left
     sheet.via(hold_pad.x, hold_pad.y, "metal1", "metal3")
     sheet.via(hold.x, hold.y)
-    sheet.via(n["xmn6"].left.x, n["xmn6"].left.y)
-    sheet.wire("metal2", 0.31, hold, (hold.x, n["xmn6"].left.y), n["xmn6"].left)
+
+    # the drains of hold join on metal1, which leaves metal2 under xmn6 to the levelb pad
+    sheet.wire("metal1", 0.16, hold, (hold.x, n["xmn6"].left.y), n["xmn6"].left)
     sheet.via(hold.x, hold_pad.y, "metal2", "metal3")
     sheet.wire("metal2", 0.2, hold, (hold.x, hold_pad.y))
     sheet.wire("metal3", 0.2, hold_pad, (hold.x, hold_pad.y))
@@ -603,8 +605,10 @@ def draw_core(sheet, dac):
     # vss rail, foot to the clamp gate
     vss_y = n_line - 0.95
     sheet.box("metal1", n["xmna"].right.x - 0.08, vss_y - 0.15, n["xmn6"].right.x + 0.08, vss_y + 0.15)
-    for point in (n["xmna"].right, n["xmnz"].right, n["xmn6"].right):
+    for point in (n["xmna"].right, n["xmnz"].right):
         sheet.wire("metal1", 0.16, point, (point.x, vss_y))
+    source = n["xmn6"].right
+    sheet.wire("metal1", 0.16, source, (source.x + 0.16, source.y), (source.x + 0.16, vss_y))
     foot_node = n["xmnk"].right
     sheet.via(foot_node.x, foot_node.y)
     sheet.via(n["xmn4"].left.x, n["xmn4"].left.y, pads=("metal1",))
@@ -777,7 +781,7 @@ def build():
     # vss
     ground = core["ground"]
     sheet.via(ground.x, ground.y, "metal1", "metal4")
-    rise = db.DPoint(core["rail_east"] + 0.2, core["vss_y"])
+    rise = db.DPoint(core["rail_east"] + 0.3, core["vss_y"])
     sheet.via(bits["vss"], rails["vss"], "metal2", "metal4")
     sheet.via(rise.x, rise.y, "metal1", "metal4")
     sheet.wire("metal4", 0.2, (bits["vss"], rails["vss"]), (rise.x, rails["vss"]), rise)
