@@ -3,7 +3,7 @@ Capspyk spiking-neuron IP
 
 Capspyk turns a 4-bit synaptic weight into a spike rate. It is a refined Axon-Hillock neuron in
 deep subthreshold on IHP SG13G2, with its own 0.30 to 0.40 V supply, and it hands every spike to
-1.2 V logic as one full-swing pulse. The IP is one drawn cell of 453 um2 (layout configuration,
+1.2 V logic as one full-swing pulse. The IP is one drawn cell of 429 um2 (layout configuration,
 capspyk.area_um2) built from sg13_lv devices and one MIM capacitor.
 
 Every figure in this datasheet names the bench and corner that made it and the view it was taken
@@ -18,9 +18,9 @@ source in its title.
 Features
 --------
 
-- Spike rate set by a 4-bit weight, 1.02 MHz at code 15 and 87 kHz at code 1 at tt (codes bench,
+- Spike rate set by a 4-bit weight, 1.03 MHz at code 15 and 91 kHz at code 1 at tt (codes bench,
   tt, extracted).
-- 5.0 fJ a spike in the neuron domain at code 15, static power included (active bench, tt,
+- 4.7 fJ a spike in the neuron domain at code 15, static power included (active bench, tt,
   extracted).
 - One full-swing pulse on vddl per spike, into an sg13g2_buf_1 load.
 - Code 0 cuts the neuron off, and a change of code gives no missing, extra or partial pulse at tt
@@ -30,7 +30,7 @@ Features
 - Binary-weighted pMOS subthreshold DAC with 100 pA per LSB by design, drawn as a common-centroid
   array with a dummy ring.
 - A Python model of the rate against code, supply and temperature, fitted at each corner from
-  block simulations of the extracted cell, within 2.9 % of the transistors at codes 1, 8 and 15
+  block simulations of the extracted cell, within 3.9 % of the transistors at codes 1, 8 and 15
   (model bench, every corner, extracted).
 
 Block diagram
@@ -48,11 +48,11 @@ Block diagram
 
 The DAC mirrors the reference current into the membrane node mem with a gain of code/10. The
 membrane has no capacitor of its own. It is the input of inverter 1 with the drains and wiring
-on it (8.5 fF at code 15 and tt, codes bench, cmem_c15_ff, extracted, with the DAC current taken
+on it (8.3 fF at code 15 and tt, codes bench, cmem_c15_ff, extracted, with the DAC current taken
 at its design gain). When mem reaches the trip of inverter 1, inverter 2 drives out high, and the
 MIM capacitor Cf from out back to mem gives the positive feedback. The level shifter raises level
-and spike, level enables the reset of mem through the reset nMOS, and a hold keeps mem on the
-reset stack until out has fallen. An interlock on levelb keeps inverter 1 from firing again
+and spike, level enables the reset of mem through the reset nMOS, and a hold that follows level
+keeps mem on the reset stack until the stack is off, after out has fallen. An interlock on levelb keeps inverter 1 from firing again
 before level has fallen, so every cycle gives exactly one pulse however short its ramp. At code
 0 foot rises toward vddl, so inverter 1 has no pull-down and the neuron cannot fire.
 
@@ -95,16 +95,16 @@ case (code 8, order bench, extracted)       tt          slow        fast
 ==========================================  ==========  ==========  ==========
 vddl up, vddn held at 0 for 500 us:         0.0005 %    0.0007 %    0.0005 %
 highest spike after vddl is up
-the same, vddl current over the last        0.27 nA     0.68 nA     8.99 nA
+the same, vddl current over the last        0.27 nA     0.018 nA    9.00 nA
 100 us
-vddl 30 us ahead: vddl current, 3 to        13.3 nA     0.07 nA     8.99 nA
+vddl 30 us ahead: vddl current, 3 to        0.36 nA     0.05 nA     9.00 nA
 30 us
-vddn 30 us ahead: vddn current, 3 to        4.50 nA     2.35 nA     12.6 nA
+vddn 30 us ahead: vddn current, 3 to        4.51 nA     2.32 nA     10.8 nA
 30 us
 pulse errors once both are up               0           0           0
 ==========================================  ==========  ==========  ==========
 
-During its own 1 us ramp from 0 V, with vddn absent, vddl lets spike reach 5.5 % (fast) to 20 % (slow) of its final
+During its own 1 us ramp from 0 V, with vddn absent, vddl lets spike reach 6.3 % (fast) to 24 % (slow) of its final
 level for a moment. Once both supplies are up, every membrane cycle gives one pulse. A cycle may
 fire while the later supply is still ramping.
 
@@ -133,22 +133,22 @@ All figures are from the extracted cell, at the corner named in the column.
 ==========================================  ===========  ===========  ===========  ==========  =============================
 parameter                                   tt           slow         fast         limit       bench
 ==========================================  ===========  ===========  ===========  ==========  =============================
-rate at code 15                             1.020 MHz    0.396 MHz    1.198 MHz    0.3 to 6    codes (rate15_mhz)
-rate at code 8                              603 kHz      283 kHz      638 kHz                  codes (rate_c8_khz)
-rate at code 1                              87.0 kHz     58.9 kHz     82.3 kHz                 codes (rate_c1_khz)
-span, code 15 over code 1                   11.7         6.72         14.6         at least    codes (span)
+rate at code 15                             1.027 MHz    0.383 MHz    1.230 MHz    0.3 to 6    codes (rate15_mhz)
+rate at code 8                              613 kHz      278 kHz      655 kHz                  codes (rate_c8_khz)
+rate at code 1                              91.0 kHz     60.1 kHz     84.0 kHz                 codes (rate_c1_khz)
+span, code 15 over code 1                   11.3         6.38         14.7         at least    codes (span)
                                                                                    10
-smallest rise from one code to the next     5.7 %        3.4 %        7.1 %        at least 1  codes (min_step_pct)
-irregularity, worst code                    0.22 %       2.87 %       0.18 %       at most 5   codes (irregularity_pct)
+smallest rise from one code to the next     5.6 %        3.2 %        7.1 %        at least 1  codes (min_step_pct)
+irregularity, worst code                    0.22 %       2.97 %       0.19 %       at most 5   codes (irregularity_pct)
 code 0 rate over code 1 rate                0 %          0 %          0 %          at most 5   codes (rate0_pct)
-lowest pulse top                            100.9 %      100.2 %      100.9 %      at least    codes (pulse_high_min_pct)
+lowest pulse top                            101.0 %      100.3 %      101.0 %      at least    codes (pulse_high_min_pct)
                                             of vddl      of vddl      of vddl      90
 good spikes in 20 us at code 8              11           4            12           at least 5  function (good_spikes)
-first pulse after power-up, code 15         0.91 us      1.29 us      0.92 us      at most 50  startup (first_spike_us)
-static trip of inverter 1                   112 mV       172 mV       148 mV                   codes (vtrip_static_mv)
-trip of inverter 1 at code 1                116 mV       180 mV       148 mV                   codes (vtrip_c1_mv)
-trip of inverter 1 at code 15               157 mV       251 mV       153 mV                   codes (vtrip_c15_mv)
-lowest mem at code 15                       -12.5 mV     -6.5 mV      -19.7 mV                 codes (vlow_c15_mv)
+first pulse after power-up, code 15         0.91 us      1.29 us      0.91 us      at most 50  startup (first_spike_us)
+static trip of inverter 1                   112 mV       173 mV       148 mV                   codes (vtrip_static_mv)
+trip of inverter 1 at code 1                116 mV       182 mV       148 mV                   codes (vtrip_c1_mv)
+trip of inverter 1 at code 15               159 mV       253 mV       153 mV                   codes (vtrip_c15_mv)
+lowest mem at code 15                       -12.8 mV     -5.3 mV      -18.8 mV                 codes (vlow_c15_mv)
 code changes 0, 15, 0, 15, 0                0 errors     2 cycles     0 errors     0           step (pulse_errors,
                                                          hung                                  code0_cycles)
 ==========================================  ===========  ===========  ===========  ==========  =============================
@@ -163,21 +163,21 @@ Energy and power
 ===================================================  ========  ======  ==========  =============================
 parameter                                            value     corner  limit       bench
 ===================================================  ========  ======  ==========  =============================
-energy a spike in the neuron domain, code 15         5.04 fJ   tt      at most 12  active (e_spike_fj)
-power of both supplies, code 15                      82.8 nW   tt      at most     active (p_total_nw)
+energy a spike in the neuron domain, code 15         4.66 fJ   tt      at most 12  active (e_spike_fj)
+power of both supplies, code 15                      85.7 nW   tt      at most     active (p_total_nw)
                                                                        150
-  of which the load buffer on vddl                   24.4 nW   tt                  active (p_load_nw)
+  of which the load buffer on vddl                   25.1 nW   tt                  active (p_load_nw)
   of which the 1 nA reference                        0.36 nW   tt                  active (p_ref_nw)
-  of which the IP                                    58.0 nW   tt                  active (p_ip_nw)
+  of which the IP                                    60.2 nW   tt                  active (p_ip_nw)
 standby of both supplies, code 0                     7.03 nW   fast    at most 5   idle (p_total_nw)
   of which the load buffer on vddl                   4.72 nW   fast                idle (p_load_nw)
   of which the 1 nA reference                        0.43 nW   fast                idle (p_ref_nw)
-  of which the IP                                    1.88 nW   fast                idle (p_ip_nw)
+  of which the IP                                    1.89 nW   fast                idle (p_ip_nw)
 ===================================================  ========  ======  ==========  =============================
 
-Of the IP's 58.0 nW at code 15, 53.3 nW is drawn from vddl (active bench, tt, extracted,
-p_vddl_nw less p_load_nw), mainly by the level shifter. The spike edges at tt are 0.64 ns rising
-and 0.31 ns falling (active bench, edge_rise_ns and edge_fall_ns).
+Of the IP's 60.2 nW at code 15, 55.8 nW is drawn from vddl (active bench, tt, extracted,
+p_vddl_nw less p_load_nw), mainly by the level shifter. The spike edges at tt are 0.68 ns rising
+and 0.30 ns falling (active bench, edge_rise_ns and edge_fall_ns).
 
 .. image:: energy_code.png
 
@@ -187,10 +187,24 @@ over each cycle. At fast and 70 C the leakage of a long code 1 period dominates 
 Supply and mismatch
 ~~~~~~~~~~~~~~~~~~~
 
-The rate at code 8 moves by at most 2.1 % over vddn 0.30 to 0.40 V at tt (supply bench, tt,
-extracted; 591, 603 and 590 kHz at 0.30, 0.35 and 0.40 V), against a limit of 30 %. Over 30
-fixed mismatch seeds the rate at code 8 has a mean of 609 kHz and a sigma over mean of 7.1 %
-(mismatch bench, tt, extracted with mismatch), against a limit of 15 % and a stretch of 8 %.
+The rate at code 8 moves by at most 4.7 % over vddn 0.30 to 0.40 V at tt (supply bench, tt,
+extracted; 598, 612 and 583 kHz at 0.30, 0.35 and 0.40 V), against a limit of 30 %. Over 30
+fixed mismatch seeds at each corner the rate at code 8 spreads as below, against a limit of 15 %
+and a stretch of 8 % (mismatch bench, 30 seeds).
+
+======  ==================  ================================  ===================================
+corner  mean, extracted     sigma over mean, extracted with   sigma over mean, schematic with
+                            mismatch                          mismatch (make mismatch-schematic)
+======  ==================  ================================  ===================================
+tt      616 kHz             8.86 %                            8.11 %
+slow    270 kHz             5.78 %                            6.94 %
+fast    660 kHz             8.31 %                            8.27 %
+======  ==================  ================================  ===================================
+
+At code 1 and slow no seed restarts a cycle without the DAC. Between the release of the interlock
+and the next trip, o1 of the regeneration stage stays at or below 16.7 mV in every one of 30
+seeds (restart bench, slow, extracted with mismatch), where xmnf carries a small fraction of the
+pull-up of inverter 1.
 
 Rate against code
 -----------------
@@ -230,26 +244,26 @@ Agreement with the transistors
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model bench fits the blocks at the run's corner and simulates the whole extracted cell at
-codes 1, 8 and 15 (model bench, each corner, extracted; `signoff sim` in `make model-records`, the
-same bench that CI runs).
+codes 1, 8 and 15 (model bench, each corner, extracted, in the clean-clone run of `.ci/run`; the
+same bench runs through `signoff sim` in `make model-records`).
 
 ======  ====  ==========  ===========  =======
 corner  code  model       transistors  error
 ======  ====  ==========  ===========  =======
-tt      1     87.6 kHz    87.0 kHz     +0.68 %
-tt      8     611.9 kHz   603.4 kHz    +1.41 %
-tt      15    1029.5 kHz  1020.4 kHz   +0.89 %
-slow    1     57.1 kHz    58.9 kHz     -3.02 %
-slow    8     273.0 kHz   282.9 kHz    -3.50 %
-slow    15    399.0 kHz   396.3 kHz    +0.66 %
-fast    1     82.7 kHz    82.3 kHz     +0.48 %
-fast    8     648.3 kHz   637.5 kHz    +1.69 %
-fast    15    1206.1 kHz  1198.6 kHz   +0.62 %
+tt      1     91.6 kHz    91.0 kHz     +0.75 %
+tt      8     625.3 kHz   612.8 kHz    +2.04 %
+tt      15    1036.6 kHz  1027.4 kHz   +0.89 %
+slow    1     57.8 kHz    60.1 kHz     -3.81 %
+slow    8     268.6 kHz   278.4 kHz    -3.52 %
+slow    15    387.2 kHz   383.4 kHz    +1.00 %
+fast    1     84.4 kHz    84.0 kHz     +0.52 %
+fast    8     669.3 kHz   654.6 kHz    +2.24 %
+fast    15    1238.7 kHz  1231.1 kHz   +0.62 %
 ======  ====  ==========  ===========  =======
 
-The worst error is 3.50 % at slow and code 8, against the limit of 10 %. The fitted terms at tt
-are C_mem 9.2 fF, C_f 2.7 fF, V_m 116 mV, t_d 248 ns and a unit of 104 pA at mem 0.1 V. The
-overhead is what remains of each core run's cycle after the model's ramp, and it reads -25 ns at
+The worst error is 3.81 % at slow and code 1, against the limit of 10 %. The fitted terms at tt
+are C_mem 8.9 fF, C_f 2.7 fF, V_m 116 mV, t_d 249 ns and a unit of 104 pA at mem 0.1 V. The
+overhead is what remains of each core run's cycle after the model's ramp, and it reads -13 ns at
 15 units, so the model's agreement at codes 1 and 15 is partly by construction; the design
 review's case R24 covers it.
 
@@ -305,7 +319,7 @@ Layout
 
 .. image:: capspyk_layout.png
 
-The cell is 26.8 x 16.9 um (453 um2, layout configuration, capspyk.area_um2). The core abuts the
+The cell is 25.4 x 16.9 um (429 um2, layout configuration, capspyk.area_um2). The core abuts the
 DAC's dummy column, so that mem runs from the DAC's output drains to inverter 1 and Cf over a
 few microns, and the level shifter follows under the core. The wiring capacitance of the core
 nets (wiring bench of the layout configuration, extracted) is:
@@ -314,9 +328,9 @@ nets (wiring bench of the layout configuration, extracted) is:
 net    wiring   budget
 =====  =======  =======
 mem    2.40 fF  1.2 fF
-outb   1.77 fF  1.0 fF
-out    3.38 fF  1.5 fF
-level  2.77 fF  1.5 fF
+outb   1.84 fF  1.0 fF
+out    3.36 fF  1.5 fF
+level  2.78 fF  1.5 fF
 =====  =======  =======
 
 The cell is clean in the kit's DRC deck, whose antenna rules are not run, and matches its
@@ -329,15 +343,15 @@ Rows not met
 ================  ==============================  ==========  ============================================
 row               best figure                     limit       reason
 ================  ==============================  ==========  ============================================
-function          4 good spikes at slow           at least 5  code 8 runs at 283 kHz at slow, and five
+function          4 good spikes at slow           at least 5  code 8 runs at 278 kHz at slow, and five
                   (function bench, extracted)                 closed cycles in 20 us need about 300 kHz;
                                                               the slow cycle spends 1.1 us outside the
                                                               ramp at code 15
-span              6.72 at slow (codes bench,      at least    the same slow overhead, and code 15 trips
-                  extracted)                      10          70 mV above code 1 at slow
+span              6.38 at slow (codes bench,      at least    the same slow overhead, and code 15 trips
+                  extracted)                      10          71 mV above code 1 at slow
 standby           7.03 nW at fast (idle bench,    at most     out of reach, because the load buffer on
                   extracted)                      5 nW        vddl draws 4.72 nW and the reference
-                                                              0.43 nW before the IP draws 1.88 nW
+                                                              0.43 nW before the IP draws 1.89 nW
 step rows         a change to 0 just as out       0           at slow the footer release lets the
                   rises hangs the cycle at slow               forward-biased wells lift foot, and the
                   (step bench, extracted)                     level shifter's input stalls
@@ -345,5 +359,5 @@ step rows         a change to 0 just as out       0           at slow the footer
 
 The attempts for each are recorded in the design notes. The crossings outside the locked corners
 are listed in `signoff/pending` with figures of the previous drawing, except code 1 at fast with
-30 seeds, which was run on the schematic of the present core with the budget wiring lumped
-(12.7 % sigma over mean, lowest seed at 0.79 of the mean).
+30 seeds, which was run on the schematic of the previous revision of the core with the budget
+wiring lumped (12.7 % sigma over mean, lowest seed at 0.79 of the mean).

@@ -9,12 +9,94 @@ loads that the IP netlists held until the IP was drawn.
 Neuron core
 -----------
 
+Hold and regeneration under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch row had been run at tt alone. At slow (ss, 0 C, 0.30 V) with the kit's mismatch
+models some seeds ran far above the others at code 8, and two races of the interlocked core
+proved to have no margin there. Both were found in an exploration deck of the whole IP (the
+benches' fixture, schematic with mismatch, 80 us at code 8 and 60 us at code 1, seeds 1 to 30)
+that printed mem, o1, hold and levelb over each cycle.
+
+Hold too late. The recovery boost lifts outb as soon as the reset stack conducts, and hold was a
+copy of out made through outn. In two of 16 seeds out fell before hold was fully up (hold peaked
+at 0.16 V in seed 8), so xmk let go of mem at 70 to 90 mV, and the cycle ran at 569 and 585 kHz
+against 322 to 437 kHz for the others. Hold is now made from levelb by the same inverter
+(xmn6, xmp6). It rises within one inverter delay of level, whatever the width of out's pulse,
+and falls only after level, so the stack is off before xmk lets go. With this change alone the
+code 8 spread over the same 16 seeds fell from 17.4 to 8.2 %, and the lowest mem of every seed
+lay between -1 and -14 mV.
+
+o1 left high. After the reset o1 decays through xmna, gated by outb, against xmpa, whose well
+sits on foot and is forward-biased by vddn at every non-zero code. At slow xmna (0.15 x 0.25 um)
+was barely the stronger, and o1 still stood at 100 to 210 mV when levelb rose in 7 of the 16
+seeds, so xmnf pulled outb down as soon as the interlock released it. xmna is now 0.15 x 0.5 um,
+which carries five times the current of 0.25 um at slow and 1.75 times at tt (reverse
+short-channel effect). An nMOS from o1 to vss gated by level gave the same spread (8.0 %, 16
+seeds) but fights xmpa while outb is low, costing vddn current in every reset, and adds a device
+to the drawing, so it was not kept.
+
+The restart bench now prints the highest o1 from each rise of levelb to the next trip, at code 1
+and slow over 30 seeds. At 30 mV xmnf carries 1.1 pA at slow against 45 pA from xmp1
+(one-device operating points, schematic), which sets the project's row o1_release. Both rows of
+the new core in the table below have xmna at 0.5 um.
+
+==================================  ===============  ===============  ===============  ===============
+run (30 seeds, schematic with        code 8, tt       code 8, slow     code 8, fast     o1 at code 1,
+mismatch, make mismatch-schematic)                                                      slow, highest
+==================================  ===============  ===============  ===============  ===============
+interlocked core                                     13.7 %                            163.9 mV, 9
+                                                                                        seeds above
+                                                                                        30 mV
+hold from levelb, xmn6 l=1 um       7.66 %           6.99 %           8.33 %           0.086 mV
+hold from levelb, xmn6 l=0.13 um    8.11 %           6.94 %           8.27 %           0.079 mV
+==================================  ===============  ===============  ===============  ===============
+
+The interlocked core was run at slow alone. On the schematic without mismatch the change moves
+code 15 and code 1 by +1.6 and +10.4 % at tt and by -1.7 and +2.1 % at slow (exploration deck,
+codes 15 and 1 over 40 and 250 us), so the span falls at both corners. Most of it comes from hold,
+which alone moved them by +2.8 and +11.3 % at tt. Mem is now still joined to the stack's top node
+when the dummy on reset1 gives back its charge, and at code 1 and tt the ramp starts at -8.8 mV
+instead of -13.1 mV, with reset1 at 69 mV instead of 36 mV (same deck). On the extracted
+cell code 15 runs at 1.027 MHz and the span is 11.29 at tt (codes bench, tt, extracted,
+clean-clone run), against 1.020 MHz and 11.7 before.
+
+Gate current of the hold nMOS. Driven from levelb, the gate of xmn6 sits at vddl between pulses
+and at code 0. At 0.15 x 1 um it draws 1.09 nA through the oxide at fast (one-device operating
+point, 1.32 V, 70 C), which took the IP's own standby from 1.88 to 3.31 nW (idle bench, fast,
+extracted). At 0.15 x 0.13 um it draws 0.01 nA, and the IP's share is back at 1.89 nW.
+
+Operating point of the core bench. With hold on levelb, the core bench held only mem in its
+operating point, which then converged only by ngspice's transient fallback, and with the planted
+fault interlock_on_level it failed outright at slow (every node NaN), so the fault ran as a crash
+rather than a catch. The bench now holds out, outb, outn, o1, hold and reset1 as the whole-IP
+fixture does.
+
+Window of the mismatch bench. The bench opened its window half a period before the third cycle.
+A seed that runs fast at slow reaches it within 7 us, while the mean of iref over a cycle still
+moves by 1.0 to 1.4 %, so the settle check refused 4 of 15 seeds. The mean overshoots by about
+1 % before it settles. A window of 30 us from 20 us on passed the check in each of 30 seeds of
+the exploration deck, so the window now opens at 30 us at the earliest.
+
+On the extracted cell with mismatch (clean-clone run of `.ci/run`, 30 seeds each) the code 8
+spread is 8.86 % at tt, 5.78 % at slow and 8.31 % at fast, and at code 1 and slow o1 stays at or
+below 16.7 mV after the release in every seed. That highest value falls within a few ns of the
+rising edge of levelb, a kick through the wiring, and decays at once. The stretch of 8 % is missed
+at tt and fast. At tt the spread was 7.09 % on the interlocked core and 7.58 % with xmn6 at
+0.15 x 1 um (clean-clone run of that revision). In the exploration deck (tt, schematic with
+mismatch, 30 seeds) the minimum xmn6 moved single seeds by -4.0 to +1.0 % and the spread from
+7.7 to 8.1 %.
+
+The rows listed as not met moved as follows (clean-clone runs, extracted): function at slow stays
+at 4 good spikes, the span at slow fell from 6.72 to 6.38, standby at fast stays at 7.03 nW with
+the IP's own 1.88 and 1.89 nW, and the step rows at slow still hang one cycle.
+
 Interlocked core
 ~~~~~~~~~~~~~~~~
 
 The drawn IP of the previous revision lost a quarter of its code 15 rate at tt to the wiring at
 mem, and spent half of a code 15 cycle at slow outside the ramp, with the hold waiting for level
-to fall after out had fallen. The present core changes five things.
+to fall after out had fallen. The interlocked core changed five things.
 
 Interlock. An nMOS gated by levelb (xmni) sits in series with the pull-down of inverter 1, so
 out cannot rise again until the level shifter has ended the last pulse. One pulse a cycle no

@@ -277,3 +277,9 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
        vddn held at 0 for 500 us, spike stays below 0.001 % of vddl at every corner, and the
        vddl current is 8.99 nA at fast (order bench, extracted).
      - order bench (order_absent and order_pulses rows)
+   * - R38
+     - Code 8 at slow with mismatch: some seeds started a cycle early, with mem not reset or o1
+       still high as the interlock released.
+     - high
+     - Hold made from levelb, xmna at 0.5 um.
+     - mismatch_corners and o1_release rows

@@ -8,7 +8,7 @@ own: it is the input of the threshold inverter, and one small MIM capacitor from
 back to the membrane gives the positive feedback. The reset current is set by the reset nMOS
 against the pull-up of the second inverter. An interlock on the level shifter keeps the neuron
 from firing again before its pulse has ended, a hold keeps the membrane at vss through the
-downward kick of the feedback capacitor until out has fallen, and at code 0 the weight bits cut
+downward kick of the feedback capacitor until the reset has ended, and at code 0 the weight bits cut
 the neuron off once any cycle under way has finished. Every device is sg13_lv.
 
 ```
@@ -35,29 +35,40 @@ configurations, and every row that is not met stands in `signoff/pending`.
 |---|---|---|---|---|---|---|
 | function_typ | 11 good spikes | at least 5 | function | tt | extracted | met |
 | function | 4 good spikes | at least 5 | function | slow (tt 11, fast 12) | extracted | not met |
-| regular | 2.87 % | at most 5 % | codes | slow, worst | extracted | met |
+| regular | 2.97 % | at most 5 % | codes | slow, worst | extracted | met |
 | one_pulse | 0 pulse errors | 0 | codes | every corner | extracted | met |
-| pulse_high | 100.2 % of vddl | at least 90 % | codes | slow, worst | extracted | met |
+| pulse_high | 100.3 % of vddl | at least 90 % | codes | slow, worst | extracted | met |
 | pulse_low | below 0.001 % of vddl | at most 10 % | codes | every corner | extracted | met |
-| rate15_typ | 1.020 MHz | 1 to 3 MHz | codes | tt | extracted | met |
-| rate15 | 0.396 to 1.198 MHz | 0.3 to 6 MHz | codes | slow to fast | extracted | met |
-| rises | 3.45 % | at least 1 % | codes | slow, worst | extracted | met |
-| span | 6.72 | at least 10 | codes | slow (tt 11.7, fast 14.6) | extracted | not met |
+| rate15_typ | 1.027 MHz | 1 to 3 MHz | codes | tt | extracted | met |
+| rate15 | 0.383 to 1.230 MHz | 0.3 to 6 MHz | codes | slow to fast | extracted | met |
+| rises | 3.17 % | at least 1 % | codes | slow, worst | extracted | met |
+| span | 6.38 | at least 10 | codes | slow (tt 11.3, fast 14.7) | extracted | not met |
 | code0 | 0 % | at most 5 % | codes | every corner | extracted | met |
-| energy | 5.04 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | extracted | met |
-| standby | 7.03 nW (IP's own 1.88 nW) | at most 5 nW | idle | fast | extracted | not met, out of reach |
-| power | 82.8 nW (load buffer 24.4 nW) | at most 150 nW | active | tt | extracted | met |
-| mismatch | 7.09 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | extracted with mismatch | met |
-| supply | 2.12 % | at most 30 % | supply | tt | extracted | met |
+| energy | 4.66 fJ | at most 12 fJ (stretch 5 fJ) | active | tt | extracted | met, stretch met |
+| standby | 7.03 nW (IP's own 1.89 nW) | at most 5 nW | idle | fast | extracted | not met, out of reach |
+| power | 85.7 nW (load buffer 25.1 nW) | at most 150 nW | active | tt | extracted | met |
+| mismatch | 8.86 % | at most 15 % (stretch 8 %) | mismatch, 30 seeds | tt | extracted with mismatch | met, stretch not met |
+| mismatch_corners (own) | 5.78 % at slow, 8.31 % at fast | at most 15 % (stretch 8 %) | mismatch, 30 seeds | slow and fast | extracted with mismatch | met, stretch not met at fast |
+| o1_release (own) | 16.7 mV, highest of 30 seeds | at most 30 mV | restart, code 1, 30 seeds | slow | extracted with mismatch | met |
+| supply | 4.74 % | at most 30 % | supply | tt | extracted | met |
 | startup | 1.29 us | at most 50 us | startup | slow, worst | extracted | met |
-| model | 3.50 % | at most 10 % | model (codes 1, 8, 15) | slow, worst (tt 1.41 %, fast 1.69 %) | model fitted on the extracted cell, against the extracted cell | met |
+| model | 3.81 % | at most 10 % | model (codes 1, 8, 15) | slow, worst (tt 2.04 %, fast 2.24 %) | model fitted on the extracted cell, against the extracted cell | met |
 | step_pulses (own) | 0 pulse errors at tt and fast; at slow a change to 0 just as out rises leaves out up with no pulse | 0 | step | every corner | extracted | not met at slow |
 | step_code0 (own) | 0 cycles at tt and fast; 2 at slow (the same case) | 0 | step | every corner | extracted | not met at slow |
-| order_absent (own) | 0.66 % of vddl | at most 10 % | order | slow, worst | extracted | met |
+| order_absent (own) | 0.86 % of vddl | at most 10 % | order | tt, worst | extracted | met |
 | order_pulses (own) | 0 pulse errors | 0 | order | every corner | extracted | met |
-| rate15 (layout configuration) | 0.396 to 1.198 MHz | 0.3 to 6 MHz | layout_rate | slow to fast | extracted | met |
-| wiring (layout configuration, stretch) | mem 2.40, outb 1.77, out 3.38, level 2.77 fF | 1.2, 1.0, 1.5, 1.5 fF | wiring | | extracted | not met, printed only |
-| core_cycles (block configuration) | 12 to 26 cycles | at least 8 | core | every corner | schematic blocks | met |
+| rate15 (layout configuration) | 0.383 to 1.229 MHz | 0.3 to 6 MHz | layout_rate | slow to fast | extracted | met |
+| wiring (layout configuration, stretch) | mem 2.40, outb 1.84, out 3.36, level 2.78 fF | 1.2, 1.0, 1.5, 1.5 fF | wiring | | extracted | not met, printed only |
+| core_cycles (block configuration) | 11 to 26 cycles | at least 8 | core | every corner | schematic blocks | met |
+
+The locked mismatch rows name no corner, and `signoff` runs a row with samples at tt alone unless
+the row names its corners, so the project's row mismatch_corners carries the same limits at slow
+and fast. The restart bench runs code 1 and prints each seed's rate and the highest o1 from each
+rise of levelb to the next trip, while xmnf could pull outb down without the DAC. Its seeds run at
+41.4 to 80.2 kHz at slow (restart bench, slow, extracted with mismatch, over the first 100 us,
+while iref is still settling). On the schematic with mismatch, `make mismatch-schematic` (outside
+CI, 30 seeds) gives 8.11 % at tt, 6.94 % at slow and 8.27 % at fast at code 8, and at most
+0.079 mV on o1 at code 1 and slow.
 
 The standby row counts the load buffer, which runs from vddl. The buffer alone draws 4.72 nW at
 fast (idle bench, p_load_nw, fast, extracted) and the 1 nA reference current 0.43 nW at 0.40 V, so
@@ -68,10 +79,10 @@ Three planted faults, each a patch in `tests/faults/` that the sign-off applies 
 caught in that run. A via missing on the gate of the hold device fails LVS (layout
 configuration). The interlock device gated by level instead of levelb stops the core, which fails
 the core block row (block configuration). The weight bits w0 and w3 crossed at the DAC, in the
-schematic and the drawing alike so that LVS passes, move the model row to 385 to 687 % at
+schematic and the drawing alike so that LVS passes, move the model row to 371 to 697 % at
 the three corners (main configuration).
 
-The drawn IP is one cell of 453 um2 (26.8 x 16.9 um, `signoff run signoff/capspyk_layout.toml`,
+The drawn IP is one cell of 429 um2 (25.4 x 16.9 um, `signoff run signoff/capspyk_layout.toml`,
 figure capspyk.area_um2). It is DRC clean in the kit's deck, whose antenna rules are not run, and
 matches its schematic. A picture is in `doc/capspyk_layout.png`.
 
@@ -129,11 +140,14 @@ The tests of the measurement, rule, budget, model and plot code:
 `make check` is the test command of CI. It runs the tests, builds the layout from source, measures
 LU.b and the wide-metal rules on it, runs `signoff run` on the three configurations in `signoff/`,
 and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it, and took
-37 minutes on a clean clone with 8 cores and an empty HOME, over the 30 minutes that CI aims at.
+65 minutes on a clean clone with 8 cores and an empty HOME, over the 30 minutes that CI aims at.
 The longest parts are the codes bench at each corner (16 to 21 minutes on one thread each, with
-the tighter time step that the benches now use) and the planted model fault (15 minutes, the model
-bench at three corners on a patched copy). `make budget`
-prints the error budget, and `make crossings` runs the crossings once, outside CI.
+the tighter time step that the benches now use), the mismatch bench at three corners (90 runs of
+about 100 s each) and the planted model fault (21 minutes, the model bench at three corners on a
+patched copy). `make budget`
+prints the error budget, `make crossings` runs the crossings once, outside CI, and
+`make mismatch-schematic` runs the mismatch and restart benches on the schematic with mismatch at
+the corners of their rows (about 20 minutes on 8 cores).
 
 `make model-records` runs the model bench at tt, slow and fast through `signoff sim`, fits the
 model again at 0 and 70 C and at 0.30 and 0.40 V, and draws 30 fixed mismatch seeds of the block
