@@ -23,8 +23,10 @@ Features
 - 4.7 fJ a spike in the neuron domain at code 15, static power included (active bench, tt,
   extracted).
 - One full-swing pulse on vddl per spike, into an sg13g2_buf_1 load.
-- Code 0 cuts the neuron off, and a change of code gives no missing, extra or partial pulse at tt
-  and fast (step bench, extracted); at slow a change to 0 just as out rises is listed as not met.
+- Code 0 cuts the neuron off. A change of code gives no missing, extra or partial pulse at tt
+  (step bench, extracted). At fast a change to 0 just before out rises can leave a partial pulse
+  on spike, which the load buffer can pass on, and at slow a change to 0 just as out rises hangs
+  the cycle. Both cases are listed as not met.
 - Either supply may come up first, and spike stays low while vddn is absent (order bench, every
   corner, extracted).
 - Binary-weighted pMOS subthreshold DAC with 100 pA per LSB by design, drawn as a common-centroid
@@ -65,7 +67,8 @@ pin         direction  domain          description
 vddn        supply     0.30 to 0.40 V  neuron supply
 vddl        supply     1.08 to 1.32 V  logic supply of the level shifter and the code 0 cut-off
 vss         ground                     common ground and substrate
-iref        input      vddn            1 nA sink into the reference diode, working down to 50 mV
+iref        input      vddn            reference current as under Operating conditions, working
+                                       down to 50 mV
 w0 to w3    input      vddl            weight code, static CMOS levels
 spike       output     vddl            one pulse a spike, into one sg13g2_buf_1 and 2 fF of wire
 ==========  =========  ==============  ========================================================
@@ -76,10 +79,10 @@ Stopping the neuron
 Code 0 stops the neuron. With no weight bit set, the footer stacks release foot, the off current
 of a pMOS lifts it toward vddl over microseconds, and inverter 1 then has no pull-down, so no
 cycle starts at any corner (codes bench, rate0_pct, every corner, extracted). A cycle whose out
-has already risen holds foot down until it has ended, so at tt and fast it finishes its pulse and
-its reset (step bench, extracted). At slow a change to 0 within about 0.1 us after out rises
-leaves out partly up with no pulse (step bench, slow, extracted), which stays listed under Rows
-not met. A ramp that the change stops keeps its charge, and the next non-zero code continues it.
+has already risen holds foot down until it has ended, so at tt it finishes its pulse and its
+reset (step bench, extracted). At fast a change to 0 just before out rises can leave a partial
+pulse on spike, and at slow a change to 0 within about 0.1 us after out rises leaves out partly
+up with no pulse (step bench, slow, extracted). Both stay listed under Rows not met. A ramp that the change stops keeps its charge, and the next non-zero code continues it.
 Removing the reference current does not stop the neuron. The reference diode then leaves iref
 near vddn, and the off units still put a few pA into mem at tt, which the core integrates like a
 very small code.
@@ -106,7 +109,9 @@ pulse errors once both are up               0           0           0
 
 During its own 1 us ramp from 0 V, with vddn absent, vddl lets spike reach 6.3 % (fast) to 24 % (slow) of its final
 level for a moment. Once both supplies are up, every membrane cycle gives one pulse. A cycle may
-fire while the later supply is still ramping.
+fire while the later supply is still ramping. After power-up the rate runs above its steady value
+until iref has settled on its 1 pF, over tens of microseconds, and rates are valid only after
+that.
 
 Operating conditions
 --------------------
@@ -117,10 +122,13 @@ condition                         range                  note
 neuron supply vddn                0.30 to 0.40 V
 logic supply vddl                 1.08 to 1.32 V
 temperature                       0 to 70 C
-reference current                 1 nA                   from a 5 GOhm, 1 pF source
+reference current                 1 nA                   in parallel with 5 GOhm and 1 pF to vss
 weight code                       0 to 15                changed at any time
 load on spike                     one sg13g2_buf_1       the buffer runs from vddl
 ================================  =====================  ==========================================
+
+Every rate in this datasheet is taken with this source, and rates scale with the current that
+iref draws, so with a sink of exactly 1 nA the code 15 rate at tt falls below 1 MHz.
 
 The corners of the sign-off are tt (27 C, vddn 0.35 V, vddl 1.2 V), slow (ss, 0 C, 0.30 V,
 1.08 V, Cf at wcs) and fast (ff, 70 C, 0.40 V, 1.32 V, Cf at bcs).
@@ -352,9 +360,13 @@ span              6.38 at slow (codes bench,      at least    the same slow over
 standby           7.03 nW at fast (idle bench,    at most     out of reach, because the load buffer on
                   extracted)                      5 nW        vddl draws 4.72 nW and the reference
                                                               0.43 nW before the IP draws 1.89 nW
-step rows         a change to 0 just as out       0           at slow the footer release lets the
-                  rises hangs the cycle at slow               forward-biased wells lift foot, and the
-                  (step bench, extracted)                     level shifter's input stalls
+step rows         a change to 0 just as out       0           once the footers release foot, the
+                  rises hangs the cycle at slow               forward-biased wells lift it, and the
+                  (step bench, extracted); at                 level shifter's input, sourced from
+                  fast a change to 0 just before              foot, stalls instead of regenerating
+                  out rises can leave a partial
+                  pulse on spike, which the
+                  load buffer can pass on
 ================  ==============================  ==========  ============================================
 
 The attempts for each are recorded in the design notes. The crossings outside the locked corners

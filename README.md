@@ -53,8 +53,8 @@ configurations, and every row that is not met stands in `signoff/pending`.
 | supply | 4.74 % | at most 30 % | supply | tt | extracted | met |
 | startup | 1.29 us | at most 50 us | startup | slow, worst | extracted | met |
 | model | 3.81 % | at most 10 % | model (codes 1, 8, 15) | slow, worst (tt 2.04 %, fast 2.24 %) | model fitted on the extracted cell, against the extracted cell | met |
-| step_pulses (own) | 0 pulse errors at tt and fast; at slow a change to 0 just as out rises leaves out up with no pulse | 0 | step | every corner | extracted | not met at slow |
-| step_code0 (own) | 0 cycles at tt and fast; 2 at slow (the same case) | 0 | step | every corner | extracted | not met at slow |
+| step_pulses (own) | 0 pulse errors at tt and fast; at slow a change to 0 just as out rises leaves out up with no pulse; at fast a change to 0 in a short window just before out rises, which the bench's edges miss, can leave a partial pulse on spike that the load buffer can pass on | 0 | step | every corner | extracted | not met at slow; the fast case lies outside the bench |
+| step_code0 (own) | 0 cycles at tt and fast; 2 at slow (the slow case above) | 0 | step | every corner | extracted | not met at slow |
 | order_absent (own) | 0.86 % of vddl | at most 10 % | order | tt, worst | extracted | met |
 | order_pulses (own) | 0 pulse errors | 0 | order | every corner | extracted | met |
 | rate15 (layout configuration) | 0.383 to 1.229 MHz | 0.3 to 6 MHz | layout_rate | slow to fast | extracted | met |
@@ -93,7 +93,7 @@ matches its schematic. A picture is in `doc/capspyk_layout.png`.
 | vddn | supply | 0.30 to 0.40 V | neuron supply |
 | vddl | supply | 1.08 to 1.32 V | logic supply of the level shifter, the code 0 cut-off and the load buffer |
 | vss | ground | | common ground and substrate |
-| iref | input | vddn | 1 nA sink from the accelerator into the reference diode, working down to 50 mV |
+| iref | input | vddn | reference current from the accelerator, as under Operating conditions in the datasheet (1 nA in parallel with 5 GOhm and 1 pF to vss), working down to 50 mV |
 | w0 to w3 | input | vddl | weight code, static CMOS levels, held by the accelerator |
 | spike | output | vddl | one pulse per spike, into one sg13g2_buf_1 input and 2 fF of wire |
 
