@@ -141,8 +141,9 @@ The tests of the measurement, rule, budget, model and plot code:
 LU.b and the wide-metal rules on it, runs `signoff run` on the three configurations in `signoff/`,
 and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it, and took
 65 minutes on a clean clone with 8 cores and an empty HOME, over the 30 minutes that CI aims at.
-The longest parts are the codes bench at each corner (16 to 21 minutes on one thread each, with
-the tighter time step that the benches now use), the mismatch bench at three corners (90 runs of
+The longest parts are the codes bench at each corner (19 to 27 minutes on one thread each in a
+clean-clone run that shared the cores; signoff gives each of its runs 90 minutes, as the tt run
+once passed the default 30 on a slower machine), the mismatch bench at three corners (90 runs of
 about 100 s each) and the planted model fault (21 minutes, the model bench at three corners on a
 patched copy). `make budget`
 prints the error budget, `make crossings` runs the crossings once, outside CI, and
