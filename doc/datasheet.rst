@@ -32,7 +32,7 @@ Features
 - Binary-weighted pMOS subthreshold DAC with 100 pA per LSB by design, drawn as a common-centroid
   array with a dummy ring.
 - A Python model of the rate against code, supply and temperature, fitted at each corner from
-  block simulations of the extracted cell, within 3.9 % of the transistors at codes 1, 8 and 15
+  block simulations of the extracted cell, within 3.8 % of the transistors at codes 1, 8 and 15
   (model bench, every corner, extracted).
 
 Block diagram
@@ -83,9 +83,9 @@ has already risen holds foot down until it has ended, so at tt it finishes its p
 reset (step bench, extracted). At fast a change to 0 just before out rises can leave a partial
 pulse on spike, and at slow a change to 0 within about 0.1 us after out rises leaves out partly
 up with no pulse (step bench, slow, extracted). Both stay listed under Rows not met. A ramp that the change stops keeps its charge, and the next non-zero code continues it.
-Removing the reference current does not stop the neuron. The reference diode then leaves iref
-near vddn, and the off units still put a few pA into mem at tt, which the core integrates like a
-very small code.
+Removing the reference current is not a way to stop the neuron, and no bench runs that case: the
+reference diode then leaves iref near vddn, and the off current of the units still flows into
+mem, which the core integrates like a very small code.
 
 Supply order
 ~~~~~~~~~~~~
@@ -107,8 +107,8 @@ vddn 30 us ahead: vddn current, 3 to        4.51 nA     2.32 nA     10.8 nA
 pulse errors once both are up               0           0           0
 ==========================================  ==========  ==========  ==========
 
-During its own 1 us ramp from 0 V, with vddn absent, vddl lets spike reach 6.3 % (fast) to 24 % (slow) of its final
-level for a moment. Once both supplies are up, every membrane cycle gives one pulse. A cycle may
+During its own 1 us ramp from 0 V, with vddn absent, vddl lets spike reach 6.3 % (fast) to 24 %
+(slow) of its final level for a moment (order bench, vddn_absent_spike_pct, extracted). Once both supplies are up, every membrane cycle gives one pulse. A cycle may
 fire while the later supply is still ramping. After power-up the rate runs above its steady value
 until iref has settled on its 1 pF, over tens of microseconds, and rates are valid only after
 that.
@@ -162,8 +162,9 @@ code changes 0, 15, 0, 15, 0                0 errors     2 cycles     0 errors  
 ==========================================  ===========  ===========  ===========  ==========  =============================
 
 The charge, capacitance and overhead figures of the codes bench take the DAC current at its
-design gain (code/10 of iref), which the LSB at fast exceeds by about 40 %, so they are printed by
-the bench but not given here.
+design gain (code/10 of iref), which the LSB at fast exceeds by about 40 % (DAC bench, fast,
+schematic of the DAC block: 147 pA a unit, with iref at 357 mV drawing 1 nA plus 0.07 nA through
+the 5 GOhm), so they are printed by the bench but not given here.
 
 Energy and power
 ~~~~~~~~~~~~~~~~
@@ -354,7 +355,8 @@ row               best figure                     limit       reason
 function          4 good spikes at slow           at least 5  code 8 runs at 278 kHz at slow, and five
                   (function bench, extracted)                 closed cycles in 20 us need about 300 kHz;
                                                               the slow cycle spends 1.1 us outside the
-                                                              ramp at code 15
+                                                              ramp at code 15 (codes bench, slow,
+                                                              extracted)
 span              6.38 at slow (codes bench,      at least    the same slow overhead, and code 15 trips
                   extracted)                      10          71 mV above code 1 at slow
 standby           7.03 nW at fast (idle bench,    at most     out of reach, because the load buffer on
@@ -367,6 +369,10 @@ step rows         a change to 0 just as out       0           once the footers r
                   out rises can leave a partial
                   pulse on spike, which the
                   load buffer can pass on
+mismatch,         8.86 % at tt and 8.31 % at      at most     the spread at code 8 of the present core; met
+stretch           fast (mismatch bench, 30        8 %         at slow with 5.78 %; a stretch row, printed
+                  seeds, extracted with                       and gating nothing
+                  mismatch)
 ================  ==============================  ==========  ============================================
 
 The attempts for each are recorded in the design notes. The crossings outside the locked corners

@@ -140,12 +140,12 @@ The tests of the measurement, rule, budget, model and plot code:
 `make check` is the test command of CI. It runs the tests, builds the layout from source, measures
 LU.b and the wide-metal rules on it, runs `signoff run` on the three configurations in `signoff/`,
 and prints `signoff/pending`. `.ci/run` installs the Python packages and calls it, and took
-65 minutes on a clean clone with 8 cores and an empty HOME, over the 30 minutes that CI aims at.
-The longest parts are the codes bench at each corner (19 to 27 minutes on one thread each in a
-clean-clone run that shared the cores; signoff gives each of its runs 90 minutes, as the tt run
-once passed the default 30 on a slower machine), the mismatch bench at three corners (90 runs of
-about 100 s each) and the planted model fault (21 minutes, the model bench at three corners on a
-patched copy). `make budget`
+70 minutes on a clean clone of this revision with 8 cores and an empty HOME, over the 30 minutes
+that CI aims at. The longest parts in that run are the codes bench at each corner (18 to 25
+minutes on one thread each, sharing the cores; signoff gives each of its runs 90 minutes, as the
+tt run once passed the default 30 on a slower machine), the mismatch bench at three corners (90
+runs of about 100 s each) and the planted model fault (18 minutes, the model bench at three
+corners on a patched copy). `make budget`
 prints the error budget, `make crossings` runs the crossings once, outside CI, and
 `make mismatch-schematic` runs the mismatch and restart benches on the schematic with mismatch at
 the corners of their rows (about 20 minutes on 8 cores).
