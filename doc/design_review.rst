@@ -42,7 +42,7 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
        (active bench, tt, schematic: 0.71 ns rising, 0.30 ns falling).
      - active bench (power row, edge_rise_ns and edge_fall_ns)
    * - R4
-     - 1 pF on iref against the diode's conductance settles in about 40 us, so an early window reads
+     - 1 pF on iref against the diode's small conductance settles slowly, so an early window reads
        a drifting DAC current.
      - medium
      - Benches start from the operating point at their own code and check that the mean pin current
@@ -50,14 +50,14 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - settle check in capspyk.measure and its tests (test_unsettled_iref, the ripple tests); every
        windowed bench
    * - R5
-     - Code 1 at fast with a two-device reset enable: its leakage spread cancels the LSB in about
-       5 % of neurons.
+     - Code 1 at fast with a two-device reset enable: its leakage spread cancels the LSB in some
+       neurons.
      - medium
      - Three minimum devices in series, in series with MN3, which is off while out is low. The
        revised core's hold path bypasses MN3 during the ramp, so the stack alone sets the leakage.
-       Code 1 at fast with 30 seeds read 17.4 % sigma over mean on the first drawing, one seed at
-       about a quarter of the mean rate; R23 gives the figures of the present core, and the case
-       is listed.
+       Code 1 at fast with 30 seeds read 17.4 % sigma over mean on the first drawing (make
+       crossings, fast, extracted), one seed at about a quarter of the mean rate; R23 gives the
+       figures of the present core, and the case is listed.
      - make crossings (mismatch_fast_code1; design notes, section Crossings); signoff/pending
    * - R6
      - A saturated reference diode at fast and 50 mV of iref compliance at slow cannot both hold.
@@ -75,9 +75,8 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - make crossings at ss, 0 C, vddn 0.30 V and vddl 1.32 V (span 6.42 on the drawn IP, no pulse
        error; design notes, section Crossings)
    * - S1
-     - Code 0 at fast: with the buffer on a third source, the standby row reads about 3.4 nW and
-       passes while vddl, which the corners define as the supply of the level shifter and the
-       buffer, carries 4.7 nW more.
+     - Code 0 at fast: with the buffer on a third source, the standby row passes while vddl, which
+       the corners define as the supply of the level shifter and the buffer, carries 4.7 nW more.
      - high
      - The bench feeds the buffer from vddl and counts it in idle and active. The standby row is
        then out of reach by the buffer alone and stays listed as unmet.
@@ -91,25 +90,26 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
        listed.
      - make crossings (design notes, section Crossings); signoff/pending
    * - R8
-     - Code 15 at tt: a cycle moves C_mem x V_trip + Cf x vddn (2.1 fC), 2.8 times Cf x vddn,
-       because the reset clamps mem at vss before inverter 1 follows and out then kicks mem below
-       vss. Code 15 reached 0.683 MHz.
+     - Code 15 at tt: a cycle moves C_mem x V_trip + Cf x vddn (2.1 fC, codes bench, tt, schematic),
+       2.8 times Cf x vddn, because the reset clamps mem at vss before inverter 1 follows and out
+       then kicks mem below vss. Code 15 reached 0.683 MHz in the same run.
      - high
      - Hold path (xmk, xmh) that keeps mem at vss through the kick, enables driven from level, a
        weak inverter 1 pull-up with a recovery boost. The codes bench prints the charge and its
        terms. 1.2 fC at code 15 and tt (codes bench, tt, schematic, 1.16 MHz). The drawn IP adds
-       2.7 fF of wiring at mem and reads 0.866 MHz (codes bench, tt, extracted), so the row stays
-       listed.
+       2.7 fF of wiring at mem (capspyk.wiring, extracted) and reads 0.866 MHz (codes bench, tt,
+       extracted), so the row stays listed.
      - codes bench (rate15_typ, q_c15_fc, cmem_c15_ff, vtrip_c15_mv, vlow_c15_mv); design notes,
        sections Revised core and Core variants
    * - R9
      - Code 8 at slow: the first circuit spent 1.4 us a cycle outside the ramp, so span (7.82) and
-       function (4 spikes) missed.
+       function (4 spikes) missed (codes and function benches, slow, schematic).
      - high
-     - Recovery boost, level shifter on outn, lighter outb. The slow overhead is still about
-       0.9 us on the schematic and 1.5 us extracted at code 15 (codes bench, slow), and the trip of
-       inverter 1 at ss and 0 C stays near 0.2 V, so span (6.46) and function (4 spikes) at slow
-       remain listed (codes and function benches, slow, extracted).
+     - Recovery boost, level shifter on outn, lighter outb. The slow overhead is still about 0.9 us
+       on the schematic (exploration deck of the core bench, slow, not kept) and 1.5 us extracted at
+       code 15 (codes bench, slow), and the trip of inverter 1 at ss and 0 C stays near 0.2 V, so
+       span (6.46) and function (4 spikes) at slow remain listed (codes and function benches, slow,
+       extracted).
      - codes bench (span, overhead_before_c15_us, overhead_after_c15_us); function bench at slow
    * - R10
      - Power-up at slow, code 15: spike stays high while out rises four times under it, and the
@@ -131,13 +131,15 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
    * - R12
      - Code 0 at sf, 70 C: mem creeps above the trip and the vddn current grows.
      - medium
-     - At code 0 the weight cut-off lifts foot, so inverter 1 has no pull-down and the neuron
-       cannot fire wherever mem parks. The parking level is printed against the trip. On the drawn
-       IP mem parks 68 mV above the trip at sf and 67 mV below it at fs, with no cycle at either,
-       and both miss the 100 mV margin of the plan, so they are listed.
+     - At code 0 the weight cut-off lifts foot, so inverter 1 has no pull-down and the neuron cannot
+       fire wherever mem parks. The parking level is printed against the trip. On the first drawing
+       mem parks 68 mV above the trip at sf and 67 mV below it at fs (make crossings, 70 C, 0.40 V,
+       extracted), with no cycle at either, and both miss the 100 mV margin of the plan, so they are
+       listed.
      - make crossings (code0_sf, code0_fs); the idle window opens once mem has parked
    * - R13
-     - Code 0 at fast: the IP's own standby is 4.8 nW on top of the load's 5.15 nW.
+     - Code 0 at fast: the IP's own standby is 4.8 nW (idle bench, fast, schematic) on top of the
+       load's 5.15 nW.
      - medium
      - Code 0 cut-off through foot (three recorded attempts in the design notes). The idle bench
        prints the IP's share beside the total. The row stays out of reach with this load.
@@ -154,10 +156,10 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - Budgets taken as revised. The codes bench prints the charge and the overhead.
      - codes bench (q_c15_fc, overhead_c15_us)
    * - R16
-     - The charge budget could not be met with 93 % of the kick left on mem.
+     - The charge budget could not be met with most of the kick left on mem.
      - high
-     - Hold path, as in R8. The lowest mem at code 15 and tt is -16 mV against -85 mV (codes
-       bench, vlow_c15_mv, tt, extracted).
+     - Hold path, as in R8. The lowest mem at code 15 and tt is -12.8 mV on the present core
+       (codes bench, vlow_c15_mv, tt, extracted), against -85 mV before the hold path.
        The hold path bypasses MN3 during the ramp, so the enable stack alone sets the leakage out
        of mem.
      - codes bench (vlow_c15_mv); make crossings (mismatch_fast_code1)
@@ -183,9 +185,9 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
        print its share.
      - idle and active benches (p_load_nw, p_ip_nw)
    * - R20
-     - Code 15 at slow on the first drawing: 1.50 of 3.04 us lies outside the ramp. The hold waited
-       0.43 us after out had fallen, only for level, and mem overshot to 249 mV against about
-       190 mV at code 1.
+     - Code 15 at slow on the first drawing: 1.50 of 3.04 us lies outside the ramp. The hold
+       stayed on after out had fallen, waiting only for level, and mem overshot to 249 mV
+       (vtrip_c15_mv), higher than at code 1 (codes bench, slow, extracted).
      - high
      - Interlock on levelb in the pull-down of inverter 1, hold released from a copy of out made
        from outn, regeneration within inverter 1, and the recovery boost gated from reset1. The
@@ -195,36 +197,39 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - codes bench (overhead_before_c15_us, overhead_after_c15_us, vtrip_c1_mv, vtrip_c15_mv,
        vtrip_static_mv); span and function rows at slow; design notes, section Interlocked core
    * - R21
-     - Code 15 at tt: 2.70 fF of wiring at mem took the rate from 1.16 to 0.866 MHz.
+     - Code 15 at tt: 2.70 fF of wiring at mem (capspyk.wiring, extracted) took the rate from
+       1.16 MHz on the schematic to 0.866 MHz extracted (codes bench, tt).
      - high
-     - The IP was redrawn with the core against the DAC's dummy column. mem carries 2.40 fF, outb
-       1.77, out 3.38 and level 2.77 fF, against budgets of 1.2, 1.0, 1.5 and 1.5 fF, which the
-       arrangement cannot reach (design notes, section Compact drawing). With the revised core,
-       code 15 runs at 1.02 MHz at tt.
+     - The IP was redrawn with the core against the DAC's dummy column. Before the hold and
+       regeneration changes, mem carried 2.40 fF, outb 1.77, out 3.38 and level 2.77 fF (wiring
+       bench, extracted, the same at every corner), against budgets of 1.2, 1.0, 1.5 and 1.5 fF,
+       which the arrangement cannot reach (design notes, section Compact drawing). Code 15 then
+       ran at 1.02 MHz at tt (codes bench, extracted).
      - wiring bench of the layout configuration; rate15_typ (codes bench, tt, extracted)
    * - R22
-     - Code 15 at tt: the ramp started 16 mV below vss, because the level-gated switches on mem
-       left their channel charge there.
+     - Code 15 at tt: the ramp started below vss, because the level-gated switches on mem left
+       their channel charge there.
      - medium
-     - No level-gated device is on mem. The lowest mem at code 15 is -12.5 mV at tt (codes bench,
+     - No level-gated device is on mem. The lowest mem at code 15 is -12.8 mV at tt (codes bench,
        vlow_c15_mv, extracted), most of it the kick of out's fall before the hold has returned it,
        so the 5 mV budget is still missed.
      - codes bench (vlow_c15_mv at every corner)
    * - R23
-     - Code 1 at fast: the node between the hold switch and the stack was kicked 70 mV below vss
-       by each fall of level, and the switch on mem then leaked a third of the LSB.
+     - Code 1 at fast: the node between the hold switch and the stack was kicked below vss by
+       each fall of level, and the switch on mem then leaked a large share of the LSB.
      - high
      - The hold device's gate is at vddn levels, and a levelb-gated dummy gives back the charge at
-       the stack's top node. Code 1 at fast with 30 seeds gives 12.7 % sigma over mean over the
-       25 seeds that ran, lowest seed at 0.79 of the mean (schematic with the budget wiring,
-       lumped). The DAC alone gives 10.7 %, so the 10 % budget is out of reach, and the case stays
+       the stack's top node. Code 1 at fast with 30 seeds gives 12.7 % sigma over mean over the 25
+       seeds that ran, lowest seed at 0.79 of the mean (exploration deck of the schematic with the
+       budget wiring lumped, not kept). The DAC alone gives 10.7 % (DC run of the DAC at mem 80 mV,
+       fast, 30 seeds, view not recorded), so the 10 % budget is out of reach, and the case stays
        listed.
      - crossing_mismatch_fast_code1 in signoff/pending; design notes, section Interlocked core
    * - R29
-     - Code 0 at fast: the IP's own standby was 2.37 nW, of which the footer stacks with vddl
-       across them took about 1.7 nW.
+     - Code 0 at fast: the IP's own standby was 2.37 nW (idle bench, fast, extracted), of which
+       the footer stacks with vddl across them took about 1.7 nW (idle bench, fast, schematic).
      - low
-     - Foot is now lifted only by the off current of xmql. The IP's own share is 1.88 nW at fast
+     - Foot is now lifted only by the off current of xmql. The IP's own share is 1.89 nW at fast
        (idle bench, p_ip_nw, extracted), above the 1 nW budget. The case stays open, and the
        standby row stays out of reach with the load counted.
      - idle bench at fast (standby, p_ip_nw)
@@ -236,8 +241,8 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
        of recorded attempts.
      - span row; design notes, sections Lumped-wiring check and Variants
    * - R32
-     - Releasing the hold early could merge pulses in the start-up burst, where a ramp lasts about
-       5 ns against 15 to 25 ns for level to fall.
+     - Releasing the hold early could merge pulses in the start-up burst, where a ramp can be
+       shorter than the fall of level.
      - high
      - The interlock on levelb keeps out from rising until level has fallen, so a ramp shorter
        than the fall of level waits. Every cycle from power-up gives one pulse at every corner
@@ -246,10 +251,11 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
    * - R33
      - Code 15 at tt: the charge budget did not close, and new devices on mem were not budgeted.
      - high
-     - The boost pMOS moved off mem (0.53 fF), the regeneration devices sit on outb, and the codes
-       bench prints C_mem, the static trip and the trips at codes 1 and 15. C_mem is 8.5 fF and
-       the charge 1.44 fC at code 15 and tt (codes bench, extracted, with the DAC current at its
-       design gain), against 8 fF and 1.15 fC, and code 15 trips 41 mV above code 1 at tt.
+     - The boost pMOS moved off mem (0.53 fF, AC run of the core, tt, schematic), the regeneration
+       devices sit on outb, and the codes bench prints C_mem, the static trip and the trips at codes
+       1 and 15. C_mem is 8.3 fF and the charge 1.43 fC at code 15 and tt (codes bench, extracted,
+       with the DAC current at its design gain), against 8 fF and 1.15 fC, and code 15 trips 43 mV
+       above code 1 at tt (159 against 116 mV).
      - rate15_typ; codes bench (cmem_c15_ff, q_c15_fc, vtrip_static_mv)
    * - R35
      - The rate window reached beyond the power row, and the work order beyond three hours.
@@ -259,19 +265,18 @@ with a covering test or run, or stays listed in `signoff/pending` with its best 
      - power row (active bench)
    * - R36
      - A code change to 0 between out rising and spike rising dropped that spike's pulse and left
-       mem near 0.3 V.
+       mem high without a reset.
      - medium
-     - Foot is lifted only by the off current of xmql, and xmnk holds it down while out is high.
-       The step bench places a falling edge between out rising and spike rising at every corner.
-       At tt and fast the pulse follows and mem ends reset. At slow the forward-biased wells lift
-       foot to about 0.13 V once the footers release it, the level shifter's input stalls, and out
-       stays up with no pulse; a keeper on foot gated by level cleared it in the lumped-wiring deck
-       and was not drawn in time.
+     - Foot is lifted only by the off current of xmql, and xmnk holds it down while out is high. The
+       step bench places a falling edge between out rising and spike rising at every corner. At tt
+       and fast the pulse follows and mem ends reset. At slow the forward-biased wells lift foot to
+       about 0.13 V (step bench, slow, extracted) once the footers release it, the level shifter's
+       input stalls, and out stays up with no pulse; a keeper on foot gated by level cleared it in
+       the lumped-wiring deck and was not drawn in time.
      - step bench at every corner (caught_edges, edge_after_out_ns, code0_mem_mv); step rows in
        signoff/pending
    * - R37
-     - With vddn absent, level rose on the mirror's leakage and spike went high after about 100 us
-       at tt.
+     - With vddn absent, level rose on the mirror's leakage until spike went high by itself.
      - high
      - An off nMOS of twice the level shifter's out input (xmn7) holds level low. With vddl up and
        vddn held at 0 for 500 us, spike stays below 0.001 % of vddl at every corner, and the

@@ -120,29 +120,34 @@ crossings were not run.
 Reading the results
 -------------------
 
-The mismatch total of 6.8 % meets the specification's sigma limit of 15 % and its stretch limit of
-8 %. The DAC now takes 6.0 % of it, above the 5 % target, because its units were narrowed to keep
-the membrane light (see the design notes). The whole circuit with the kit's mismatch models reads
-7.46 % over 30 seeds (mismatch bench, tt, schematic with mismatch), close to the budget. The
-trip-point line of 3.3 % is a bound, as noted above.
+The mismatch total of 6.8 % (budget run, tt, schematic) meets the specification's sigma limit of
+15 % and its stretch limit of 8 %. The DAC now takes 6.0 % of it, above the 5 % target, because
+its units were narrowed to keep the membrane light (see the design notes). The first circuit with
+the kit's mismatch models read 7.46 % over 30 seeds before the lighter level shifter input
+(mismatch bench, tt, schematic with mismatch), close to the budget. The trip-point line of 3.3 %
+is a bound, as noted above.
 
-The supply line of 16.7 % is the 1 / vddn bound. The supply bench of the whole circuit reads
-9.57 % at tt, because the charge per cycle does not scale with vddn alone.
+The supply line of 16.7 % (budget run, tt, schematic) is the 1 / vddn bound. The supply bench of
+the first circuit read 9.57 % at tt before the lighter level shifter input (schematic), because
+the charge per cycle does not scale with vddn alone.
 
-The reset path leaks 43 pA at fast with Vds of 0.2 V, and 126 pA at 3 sigma, against the 30 pA
-target. In the circuit MN3 is in series with that stack and is off whenever out is low, so the
-path leakage out of mem is far below this bound, and the code 0 row reads 0 % at every corner
-(codes bench). The hot leakage line is therefore a bound as well.
+The reset path leaks 43 pA at fast with Vds of 0.2 V, and 126 pA at 3 sigma (budget run,
+schematic), against the 30 pA target. In the circuit MN3 is in series with that stack and is off
+whenever out is low, so the path leakage out of mem is far below this bound, and the code 0 row
+reads 0 % at every corner (codes bench, schematic). The hot leakage line is therefore a bound as
+well.
 
-At slow the scaled sweep puts iref 33 mV above ground, below the 50 mV compliance, while the DAC
-testbench finds 52 mV. The scaled sweep ignores the narrow-width effect of the 0.3 um units, so the
-DAC testbench figure stands, with 2 mV of margin. At fast the LSB is 147 pA.
+At slow the scaled sweep of the budget run puts iref 33 mV above ground, below the 50 mV
+compliance, while the DAC testbench finds 52 mV (both on the schematic). The scaled sweep ignores
+the narrow-width effect of the 0.3 um units, so the DAC testbench figure stands, with 2 mV of
+margin. At fast the DAC testbench gives an LSB of 147 pA.
 
 A single input device of the level shifter never reaches an on over off ratio above 11 across the
 supplies, so its input devices are stacked. The devices testbench has no stack at vddl, so the
 off column bounds a stack from above.
 
-The overhead window assumes that a cycle moves Cf x vddn. The whole circuit moves about three
-times that (2.1 fC at tt), because the reset clamps mem at vss before inverter 1 switches, and its
-out-high time at slow is 0.92 us (codes bench, overhead15_ns) against the 220 ns budgeted. Both
-parts of the window miss, and the span at slow reads 7.82. The design notes keep the causes.
+The overhead window assumes that a cycle moves Cf x vddn. The first circuit with the lighter level
+shifter input moved about three times that (2.1 fC at tt), because the reset clamps mem at vss
+before inverter 1 switches, and its out-high time at slow was 0.92 us (overhead15_ns) against the
+220 ns budgeted. Both parts of the window miss, and the span at slow read 7.82. These three
+figures are from the codes bench on the schematic. The design notes keep the causes.
